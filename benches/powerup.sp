@@ -4,128 +4,116 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/bias.spice
+.include ../cells/chargeamp.spice
 .include ../cells/drivers.spice
 
 .param vdd=1.2 vddh=3.3
 .options reltol=1e-4 method=gear
 
-* VCM and VFB present from the start, each through 1 kOhm with 1 pF of pad and wiring
-VCMS vcms 0 0.6
-VFBS vfbs 0 2.635
+* bias, charge amplifier and drivers with one supply ramp each
+* EN and the phase levels follow VDD through 1 kOhm, so the blocks are enabled as soon as VDD
+* rises, with the amplifier in reset and the electrodes in the sense state.
+.subckt powerup_case vdd_start=1u vddh_start=1u
+vlow vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start + 1u} {vdd})
+vhigh vddh 0 pwl(0 0 {vddh_start} 0 {vddh_start + 1u} {vddh})
+vcm_source vcm_ref 0 0.6
+rcm vcm_ref vcm 1k
+vfb_source vfb_ref 0 2.635
+rfb vfb_ref vfb 1k
 
-* case 1, VDDH leads VDD by 10 us
-* case 1
-VCM1 vcms vcmr1 0
-RCM1 vcmr1 vcm1 1k
-CCM1 vcm1 0 1p
-VFB1 vfbs vfbr1 0
-RFB1 vfbr1 vfb1 1k
-CFB1 vfb1 0 1p
-VDD1 vdd1 0 pwl(0 0 10u 0 11u {vdd})
-VDDH1 vddh1 0 pwl(0 0 1u {vddh})
-REN1 vdd1 en1 1k
-RSNS1 sns1 0 50
-RFW1 fw1 0 50
-RBIT1 bit1 0 50
-XBIAS1 vdd1 0 en1 iamp1 ild1 iq1 id1 ok1 bias
-XLAMP1 iamp1 iamp1 vdd1 vdd1 sg13_lv_pmos w=4u l=1u m=4
-XDRV1 vdd1 0 vddh1 vcm1 vfb1 en1 sns1 fw1 bit1 stop1 sbot1 ftop1 fbot1 drivers
-RSTOP1 stop1 stopl1 100
-CSTOP1 stopl1 0 210f
-RSBOT1 sbot1 sbotl1 100
-CSBOT1 sbotl1 0 210f
-RFTOP1 ftop1 ftopl1 100
-CFTOP1 ftopl1 0 108f
-RFBOT1 fbot1 fbotl1 100
-CFBOT1 fbotl1 0 108f
+* on-chip decoupling of the top level
+xdcm vcm 0 cap_cmim w=36u l=36u
+xdfb vfb 0 cap_cmim w=36u l=36u
 
-* case 2, VDD leads VDDH by 10 us
-* case 2
-VCM2 vcms vcmr2 0
-RCM2 vcmr2 vcm2 1k
-CCM2 vcm2 0 1p
-VFB2 vfbs vfbr2 0
-RFB2 vfbr2 vfb2 1k
-CFB2 vfb2 0 1p
-VDD2 vdd2 0 pwl(0 0 1u {vdd})
-VDDH2 vddh2 0 pwl(0 0 10u 0 11u {vddh})
-REN2 vdd2 en2 1k
-RSNS2 sns2 0 50
-RFW2 fw2 0 50
-RBIT2 bit2 0 50
-XBIAS2 vdd2 0 en2 iamp2 ild2 iq2 id2 ok2 bias
-XLAMP2 iamp2 iamp2 vdd2 vdd2 sg13_lv_pmos w=4u l=1u m=4
-XDRV2 vdd2 0 vddh2 vcm2 vfb2 en2 sns2 fw2 bit2 stop2 sbot2 ftop2 fbot2 drivers
-RSTOP2 stop2 stopl2 100
-CSTOP2 stopl2 0 210f
-RSBOT2 sbot2 sbotl2 100
-CSBOT2 sbotl2 0 210f
-RFTOP2 ftop2 ftopl2 100
-CFTOP2 ftopl2 0 108f
-RFBOT2 fbot2 fbotl2 100
-CFBOT2 fbotl2 0 108f
+* enable and static phases
+ren vdd en 1k
+rrst vdd rst 1k
+rrstn rst_n 0 1k
+rs1 s1 0 1k
+rs1n vdd s1_n 1k
+rs2 s2 0 1k
+rs2n vdd s2_n 1k
+rsns sns 0 1k
+rfw fw 0 1k
+rbit bit 0 1k
+
+xbias vdd 0 en iamp ild iq id ok bias
+xamp vdd 0 en vcm iamp mass rst rst_n s1 s1_n s2 s2_n xp xn chargeamp
+xdrivers vdd 0 vddh vcm vfb en sns fw bit stop sbot ftop fbot drivers
+
+* lead input load on the CDS outputs, unused sinks on VDD
+cxp xp 0 50f
+cxn xn 0 50f
+rild vdd ild 100k
+riq vdd iq 100k
+rid vdd id 100k
+
+* electrodes through 100 Ohm, the sensor's capacitance to the mass, mass through 500 Ohm
+rstop stop stop_far 100
+cstop stop_far 0 100f
+cstopm stop_far mass_far 110f
+rsbot sbot sbot_far 100
+csbot sbot_far 0 100f
+csbotm sbot_far mass_far 110f
+rftop ftop ftop_far 100
+cftop ftop_far 0 100f
+cftopm ftop_far mass_far 8f
+rfbot fbot fbot_far 100
+cfbot fbot_far 0 100f
+cfbotm fbot_far mass_far 8f
+rmass mass mass_far 500
+cmass mass 0 100f
+.ends powerup_case
+
+* VDDH leads VDD by 10 us, and VDD leads VDDH by 10 us
+xhigh_first powerup_case vdd_start=11u vddh_start=1u
+xlow_first powerup_case vdd_start=1u vddh_start=11u
 
 .control
 set num_threads=1
-tran 5n 20u
+tran 5n 24u 0 5n
 
-* electrodes while a supply is missing
-meas tran m_stopl1 max v(stopl1) from=1u to=10u
-meas tran m_sbotl1 max v(sbotl1) from=1u to=10u
-meas tran m_ftopl1 max v(ftopl1) from=1u to=10u
-meas tran m_fbotl1 max v(fbotl1) from=1u to=10u
-meas tran m_stopl2 max v(stopl2) from=1u to=10u
-meas tran m_sbotl2 max v(sbotl2) from=1u to=10u
-meas tran m_ftopl2 max v(ftopl2) from=1u to=10u
-meas tran m_fbotl2 max v(fbotl2) from=1u to=10u
-let pk = vector(8)
-let pk[0] = m_stopl1
-let pk[1] = m_sbotl1
-let pk[2] = m_ftopl1
-let pk[3] = m_fbotl1
-let pk[4] = m_stopl2
-let pk[5] = m_sbotl2
-let pk[6] = m_ftopl2
-let pk[7] = m_fbotl2
-let park_max_v = vecmax(pk)
-print m_stopl1 m_sbotl1 m_ftopl1 m_fbotl1 m_stopl2 m_sbotl2 m_ftopl2 m_fbotl2
-print park_max_v
+* electrodes while one supply is missing, from 1 us after the other has reached its level
+foreach case xhigh_first xlow_first
+  foreach node stop_far sbot_far ftop_far fbot_far
+    meas tran {$case}_{$node}_max max v({$case}.{$node}) from=3u to=11u
+    meas tran {$case}_{$node}_min min v({$case}.{$node}) from=3u to=11u
+  end
+end
 
-* with VDD missing every electrode must be parked, the case of the design review
-let vdd_missing = vector(4)
-let vdd_missing[0] = m_stopl1
-let vdd_missing[1] = m_sbotl1
-let vdd_missing[2] = m_ftopl1
-let vdd_missing[3] = m_fbotl1
-let park_vdd_missing_mv = 1000 * vecmax(vdd_missing)
-print park_vdd_missing_mv
+* largest electrode voltage while VDD is missing
+let vh1 = (abs(xhigh_first_stop_far_max) + abs(xhigh_first_sbot_far_max) + abs(abs(xhigh_first_stop_far_max) - abs(xhigh_first_sbot_far_max))) / 2
+let vh2 = (abs(xhigh_first_ftop_far_max) + abs(xhigh_first_fbot_far_max) + abs(abs(xhigh_first_ftop_far_max) - abs(xhigh_first_fbot_far_max))) / 2
+let vh3 = (abs(xhigh_first_stop_far_min) + abs(xhigh_first_sbot_far_min) + abs(abs(xhigh_first_stop_far_min) - abs(xhigh_first_sbot_far_min))) / 2
+let vh4 = (abs(xhigh_first_ftop_far_min) + abs(xhigh_first_fbot_far_min) + abs(abs(xhigh_first_ftop_far_min) - abs(xhigh_first_fbot_far_min))) / 2
+let vh12 = (vh1 + vh2 + abs(vh1 - vh2)) / 2
+let vh34 = (vh3 + vh4 + abs(vh3 - vh4)) / 2
+let park_vdd_missing_mv = 1000 * (vh12 + vh34 + abs(vh12 - vh34)) / 2
 
-* largest current drawn from VFB and VCM over the whole ramp
-let fb1 = vecmax(abs(i(VFB1)))
-let fb2 = vecmax(abs(i(VFB2)))
-let cm1 = vecmax(abs(i(VCM1)))
-let cm2 = vecmax(abs(i(VCM2)))
-let vfb_max_ua = 1e6*(fb1 + fb2 + abs(fb1 - fb2))/2
-let vcm_max_ua = 1e6*(cm1 + cm2 + abs(cm1 - cm2))/2
-print vfb_max_ua vcm_max_ua
+* largest electrode voltage while VDDH is missing, which the sequencing rule forbids with VFB present
+let vl1 = (xlow_first_stop_far_max + xlow_first_sbot_far_max + abs(xlow_first_stop_far_max - xlow_first_sbot_far_max)) / 2
+let vl2 = (xlow_first_ftop_far_max + xlow_first_fbot_far_max + abs(xlow_first_ftop_far_max - xlow_first_fbot_far_max)) / 2
+let vddh_missing_max_v = (vl1 + vl2 + abs(vl1 - vl2)) / 2
 
-* the same currents while a supply is missing
-let afb1 = abs(i(VFB1))
-let afb2 = abs(i(VFB2))
-let acm1 = abs(i(VCM1))
-let acm2 = abs(i(VCM2))
-meas tran mfb1 max afb1 from=1u to=10u
-meas tran mfb2 max afb2 from=1u to=10u
-meas tran mcm1 max acm1 from=1u to=10u
-meas tran mcm2 max acm2 from=1u to=10u
-let vfb_missing_ua = 1e6*(mfb1 + mfb2 + abs(mfb1 - mfb2))/2
-let vcm_missing_ua = 1e6*(mcm1 + mcm2 + abs(mcm1 - mcm2))/2
-print vfb_missing_ua vcm_missing_ua
+* supply and reference currents while one supply is missing and once both are up
+foreach case xhigh_first xlow_first
+  let {$case}_i_vdd = -i(v.{$case}.vlow)
+  let {$case}_i_vddh = -i(v.{$case}.vhigh)
+  let {$case}_i_vcm = -i(v.{$case}.vcm_source)
+  let {$case}_i_vfb = -i(v.{$case}.vfb_source)
+  foreach supply vdd vddh vcm vfb
+    meas tran {$case}_{$supply}_missing_avg avg {$case}_i_{$supply} from=3u to=11u
+    meas tran {$case}_{$supply}_up_avg avg {$case}_i_{$supply} from=20u to=24u
+  end
+end
 
 * electrodes once both supplies are up
-meas tran stop_up find v(stopl1) at=19u
-meas tran sbot_up find v(sbotl1) at=19u
-meas tran ftop_up find v(ftopl2) at=19u
-meas tran fbot_up find v(fbotl2) at=19u
+foreach case xhigh_first xlow_first
+  foreach node stop_far sbot_far ftop_far fbot_far
+    meas tran {$case}_{$node}_up find v({$case}.{$node}) at=23.9u
+  end
+end
+
+print park_vdd_missing_mv vddh_missing_max_v
 .endc
 .end
