@@ -10,7 +10,7 @@ Lead amplifier loop gain
 .include ../cells/quantizer.spice
 .options reltol=1e-4 method=gear
 .param vdd=1.2 vddh=3.3
-.param phase=1 vmode=1 imode=0 pol=-1
+.param zero=0 rx=1k vmode=1 imode=0 pol=-1
 
 * supplies, references and bias
 VDD vdd 0 {vdd}
@@ -20,15 +20,15 @@ RCM vcm_src vcm 1k
 ILD ild 0 2u
 IQ iq 0 2u
 
-* inputs held at VCM
-RXP vcm xp 1k
-RXN vcm xn 1k
+* inputs at VCM, driven while tracking, floating while holding
+RXP vcm xp {rx}
+RXN vcm xn {rx}
+XWXP xp 0 cparasitic c=8f
+XWXN xn 0 cparasitic c=8f
 
-* LD high is the amplify phase, LD low the hold phase
-VLD ld_src 0 {phase*vdd}
-VLDN ldn_src 0 {(1-phase)*vdd}
-RLD ld_src ld 50
-RLDN ldn_src ldn 50
+* FW high is the auto-zero phase
+VFW fw_src 0 {zero*vdd}
+RFW fw_src fw 50
 VSTB stb 0 0
 
 * amplifier, then the probes, then the network and the quantizer as load
@@ -37,7 +37,8 @@ VPP yp ypa dc 0 ac {vmode*0.5}
 VPN yn yna dc 0 ac {vmode*0.5*pol}
 IPP 0 yp dc 0 ac {imode*0.5}
 IPN 0 yn dc 0 ac {imode*0.5*pol}
-XNET vdd 0 en vcm xp xn ld ldn vgp vgn yp yn lead_network
+XPHASE vdd 0 en fw track_n zero_n zero_late_n lead_phases
+XNET vdd 0 vcm xp xn vgp vgn yp yn track_n zero_n zero_late_n lead_network
 XQ vdd 0 en iq yp yn stb d dn quantizer
 XWYP yp 0 cparasitic c=5f
 XWYN yn 0 cparasitic c=5f
@@ -50,10 +51,22 @@ RDN yp vgn 1g
 set num_threads=1
 let margins = vector(4)
 let index = 0
-foreach ph 1 0
+* phases: 0 tracks, 1 holds with XP floating, 2 auto-zeroes
+foreach ph 0 1 2
   foreach mode -1 1
+    * set the phase
+    if $ph = 2
+      alterparam zero=1
+    else
+      alterparam zero=0
+    end
+    if $ph = 1
+      alterparam rx=1g
+    else
+      alterparam rx=1k
+    end
+
     * run the voltage injection
-    alterparam phase=$ph
     alterparam pol=$mode
     alterparam vmode=1
     alterparam imode=0
@@ -78,9 +91,9 @@ foreach ph 1 0
     meas ac phase_at_crossover find tph when tdb=0 fall=1
     let pm = 180 + phase_at_crossover
     if $mode < 0
-      echo "loop: differential, LD = $ph"
+      echo "loop: differential, phase $ph"
     else
-      echo "loop: common mode, LD = $ph"
+      echo "loop: common mode, phase $ph"
     end
     print dc_gain_db crossover_hz
     echo "phase_margin_deg = $&pm"

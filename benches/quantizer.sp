@@ -10,7 +10,9 @@ Quantizer trip point and overdrive through the lead
 .include ../cells/lead.spice
 .include ../cells/quantizer.spice
 .include ../cells/core.spice
-.options reltol=1e-4 method=gear
+* A 1 TOhm shunt on every node lets the operating point converge with the lead's floating
+* plates, and leaks 1 pA at 1 V.
+.options reltol=1e-4 method=gear rshunt=1e12
 .param vdd=1.2 vddh=3.3
 .param x1=1.25m x2=0 vstep=0
 
@@ -25,24 +27,21 @@ RCM vcm_src vcm 1k
 ILD ild 0 2u
 IQ iq 0 2u
 
-* charge amplifier outputs: clamp to VCM at CLK up + 50 ns, step to x at CLK up + 260 ns
-VXP xp_src 0 pwl(0 0.6 1.26u 0.6 1.262u {0.6+x1/2} 2.05u {0.6+x1/2} 2.052u 0.6 2.26u 0.6 2.262u {0.6+x2/2})
-VXN xn_src 0 pwl(0 0.6 1.26u 0.6 1.262u {0.6-x1/2} 2.05u {0.6-x1/2} 2.052u 0.6 2.26u 0.6 2.262u {0.6-x2/2})
+* charge amplifier outputs: step to x at CLK up + 260 ns, back to VCM once the lead auto-zeroes
+VXP xp_src 0 pwl(0 0.6 1.26u 0.6 1.262u {0.6+x1/2} 1.54u {0.6+x1/2} 1.542u 0.6 2.26u 0.6 2.262u {0.6+x2/2})
+VXN xn_src 0 pwl(0 0.6 1.26u 0.6 1.262u {0.6-x1/2} 1.54u {0.6-x1/2} 1.542u 0.6 2.26u 0.6 2.262u {0.6-x2/2})
 RXP xp_src xp 1k
 RXN xn_src xn 1k
 
-* phases: LD from CLK up + 40 ns to CLK down + 4 ns, STB from CLK down + 8 ns to CLK up + 30 ns
-VLD ld_src 0 pwl(0 0 40n 0 42n {vdd} 504n {vdd} 506n 0 1.04u 0 1.042u {vdd} 1.504u {vdd} 1.506u 0
-+ 2.04u 0 2.042u {vdd} 2.504u {vdd} 2.506u 0)
-VLDN ldn_src 0 pwl(0 {vdd} 40n {vdd} 42n 0 504n 0 506n {vdd} 1.04u {vdd} 1.042u 0 1.504u 0 1.506u {vdd}
-+ 2.04u {vdd} 2.042u 0 2.504u 0 2.506u {vdd})
+* phases: FW from CLK down + 30 ns to CLK up + 30 ns, STB from CLK down + 8 ns to CLK up + 30 ns
+VFW fw_src 0 pwl(0 0 530n 0 532n {vdd} 1.03u {vdd} 1.032u 0 1.53u 0 1.532u {vdd} 2.03u {vdd} 2.032u 0
++ 2.53u 0 2.532u {vdd})
 VSTB stb_src 0 pwl(0 0 508n 0 510n {vdd} 1.03u {vdd} 1.032u 0 1.508u 0 1.51u {vdd} 2.03u {vdd} 2.032u 0
 + 2.508u 0 2.51u {vdd})
-RLD ld_src ld 50
-RLDN ldn_src ldn 50
+RFW fw_src fw 50
 RSTB stb_src stb 50
 
-XCORE vdd 0 en vcm ild iq xp xn ld ldn stb yp yn d dn core
+XCORE vdd 0 en vcm ild iq xp xn fw stb yp yn d dn core
 XLD d 0 cparasitic c=10f
 XLDN dn 0 cparasitic c=10f
 
@@ -69,7 +68,7 @@ let yhigh = 0
 let k = 0
 while k < 2
   let x1v = x1_mag*(1 - 2*k)
-  let xc = 0.40625*x1v
+  let xc = 0.6*x1v
   let xl = xc - half_window
   let xh = xc + half_window
   let count = 0
@@ -235,6 +234,14 @@ while s < 8
   let s = s + 1
 end
 echo "runs: $&runs"
+
+* report an overdrive below the search's resolution as that resolution
+let resolution = 2*step_window/2^step_steps
+if overdrive < resolution
+  let resolution_mv = 1000*resolution
+  echo "note: the overdrive is below the search's step, reported as the step of $&resolution_mv mV"
+  let overdrive = resolution
+end
 
 * report
 if failed = 0

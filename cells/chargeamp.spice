@@ -98,8 +98,8 @@ XMRDP DUMMY_OUT RST_N DUMMY VDD sg13_lv_pmos w=2u l=0.13u ; matched to XMRMP
 .subckt chargeamp_cds VDD VSS VCM S1 S1_N S2 S2_N OUTP OUTN XP XN
 
 * series capacitors
-XCSP OUTP CDSP cap_cmim w=7.2u l=7.2u ; 80 fF, small for settling while clamped
-XCSN OUTN CDSN cap_cmim w=7.2u l=7.2u ; 80 fF
+XCSP OUTP CDSP cap_cmim w=8.9u l=8.9u ; 120 fF, a divider near 0.69 into the lead's 47 fF and 8 fF of wiring
+XCSN OUTN CDSN cap_cmim w=8.9u l=8.9u ; matches XCSP
 
 * clamp while S1 is high
 XMCPN CDSP S1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ; clamp

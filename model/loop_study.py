@@ -12,7 +12,7 @@ from sensor import Sensor, hann_density
 # Period timing in ns after CLK rising
 PERIOD_NS = 1000.0
 D_F_NS = 30.0
-D_S_NS = 260.0
+D_S_NS = 285.0
 FIRST_SAMPLE_NS = D_S_NS - 10.0
 SECOND_SAMPLE_NS = 502.0
 FORCE_START_NS = 500.0 + D_F_NS
@@ -21,12 +21,13 @@ FORCE_START_NS = 500.0 + D_F_NS
 class Channel:
     """Mass, sense and force timing, charge amplifier with CDS, active lead and one-bit quantizer."""
 
-    def __init__(self, sensor, cf_ff=2.15, cds_gain=0.6, lead=(20.0, 0.6, 0.0), band_mv=0.0,
+    def __init__(self, sensor, cf_ff=2.15, cds_gain=0.6, lead=(20.0, 0.6, 0.0), band_mv=0.0, offset_mv=0.0,
                  quantizer_noise_mv=0.0, electronic_af=0.0, brownian=False, vcm=0.6, vfb_over=2.035, seed=1):
         self.sensor = sensor
         self.gain_v_per_c = cds_gain / (cf_ff * 1e-15)
         self.a, self.b, self.c = lead
         self.band = band_mv * 1e-3
+        self.offset = offset_mv * 1e-3
         self.quantizer_noise = quantizer_noise_mv * 1e-3
         self.electronic = electronic_af * 1e-18 * np.sqrt(0.5e6)
         self.brownian = brownian
@@ -77,7 +78,7 @@ class Channel:
             pulled += self.random.normal(0.0, self.electronic) * self.vcm if self.electronic else 0.0
             x = self.gain_v_per_c * pulled
             y = self.c * y_last + self.a * (x - self.b * x_last)
-            decided = y + (self.random.normal(0.0, self.quantizer_noise) if self.quantizer_noise else 0.0)
+            decided = y + self.offset + (self.random.normal(0.0, self.quantizer_noise) if self.quantizer_noise else 0.0)
             if abs(decided) >= self.band:
                 bit = int(decided > 0)
             x_last, y_last = x, y
@@ -101,6 +102,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lead", nargs=3, type=float, default=[20.0, 0.6, 0.0], metavar=("A", "B", "C"))
     parser.add_argument("--cds-gain", type=float, default=0.6)
+    parser.add_argument("--offset-mv", type=float, default=0.0, help="lead output offset at the quantizer")
     parser.add_argument("--cycles", type=int, default=4000)
     parser.add_argument("--settle", type=int, default=400)
     parser.add_argument("--sweep", action="store_true", help="sweep b and c at the given A")
@@ -117,29 +119,30 @@ def main(argv=None):
         return 0
 
     # Report the noiseless loop first
-    channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain)
+    channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, offset_mv=args.offset_mv)
     diff, plus, minus = difference(channel, args.settle, args.cycles)
     limit_cycle_mv = 1e3 * np.std(plus[1][args.settle:])
-    print(f"lead A={lead[0]:g} b={lead[1]:g} c={lead[2]:g}, CDS gain {args.cds_gain:g}")
+    limit_cycle_minus_mv = 1e3 * np.std(minus[1][args.settle:])
+    print(f"lead A={lead[0]:g} b={lead[1]:g} c={lead[2]:g}, CDS gain {args.cds_gain:g}, offset {args.offset_mv:g} mV")
     print(f"noiseless density difference = {diff:.4f}")
-    print(f"limit cycle at the quantizer = {limit_cycle_mv:.2f} mV rms")
+    print(f"limit cycle at the quantizer = {limit_cycle_mv:.2f} mV rms at +1 g, {limit_cycle_minus_mv:.2f} mV rms at -1 g")
     print(f"dc loop gain estimate = {diff / max(0.5 - diff, 1e-6):.1f}")
 
     # Quantizer band and noise
     for band in (0.1, 0.3, 1.0):
-        channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, band_mv=band)
+        channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, offset_mv=args.offset_mv, band_mv=band)
         print(f"with a last-bit band of +-{band:g} mV: diff = {difference(channel, args.settle, args.cycles)[0]:.4f}", flush=True)
     for noise in (0.1, 0.3, 1.0):
-        channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, quantizer_noise_mv=noise)
+        channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, offset_mv=args.offset_mv, quantizer_noise_mv=noise)
         print(f"with {noise:g} mV rms quantizer noise: diff = {difference(channel, args.settle, args.cycles)[0]:.4f}", flush=True)
     for noise_af in (0.01, 0.031, 0.05):
-        channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, electronic_af=noise_af)
+        channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, offset_mv=args.offset_mv, electronic_af=noise_af)
         print(f"with {noise_af:g} aF/rtHz electronic noise: diff = {difference(channel, args.settle, args.cycles)[0]:.4f}", flush=True)
-    channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, brownian=True)
+    channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, offset_mv=args.offset_mv, brownian=True)
     print(f"with Brownian noise: diff = {difference(channel, args.settle, args.cycles)[0]:.4f}")
 
     # Find the cycles after which the running density holds
-    channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain)
+    channel = Channel(sensor, lead=lead, cds_gain=args.cds_gain, offset_mv=args.offset_mv)
     bits, _ = channel.run(1.0, 600, 0)
     window = 100
     running = np.convolve(bits, np.ones(window) / window, mode="valid")
