@@ -7,7 +7,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all sim ripple wake layout extract model sndr datasheet check test signoff clean
 
-all: build/sensor.osdi build/sequencer.spice
+all: build/sensor.osdi build/sequencer.spice build/channel_logic.vvp
 
 build:
 	mkdir -p build
@@ -17,6 +17,9 @@ build/sensor.osdi: benches/sensor.va | build
 
 build/sequencer_syn.v: rtl/sequencer.sv flow/synth.tcl | build
 	LIBERTY=$(LIBERTY) yosys -q -l build/synth.log -c flow/synth.tcl
+
+build/channel_logic.vvp: rtl/sequencer.sv benches/channel_logic.sv | build
+	iverilog -g2012 -s channel_logic -o $@ $^
 
 build/sequencer.spice: build/sequencer_syn.v flow/netlist_spice.py
 	$(PYTHON) flow/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@

@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,14 +15,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure import count_devices, density_from_record, read_columns  # noqa: E402
+from measure import count_devices, crossings, density_from_record, read_columns  # noqa: E402
 from run_decks import FAILED  # noqa: E402
 
 PERIOD = 1e-6
 ENABLE_AT = 0.5e-6
-STROBE_AFTER_FALL = 12e-9
-PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)\s")
+RAMP = 200e-9
+VFB_VOLTS = 2.635
+PROGRESS = re.compile(r"progress: period (\d+)")
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+TIE = "@n.xbench.xdut.xamp.xtie.xmta.nsg13_lv_nmos[ide]"
+RECORD = "v(xbench.clk) v(dout) v(ready) v(xbench.xdut.yp) v(xbench.xdut.yn) v(xbench.xdut.stb)"
 
 DECK = """\
 * omegaxl channel, {name}
@@ -30,13 +34,13 @@ DECK = """\
 .include "{kit_cells}"
 .include "{root}/cells/core.spice"
 .include "{root}/cells/omegaxl.spice"
-.include "{root}/build/sequencer.spice"
+.include "{root}/benches/sequencer_cosim.spice"
 .include "{root}/benches/top_bench.spice"
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 
-* supplies, clock, enable and input
+* supplies from zero, clock, enable and input
 vsupply vdd_source 0 {supply}
-vhigh vddh_source 0 {{vddh}}
+vhigh vddh_source 0 pwl(0 0 {ramp} {{vddh}})
 vclk clk_source 0 pulse(0 {{vdd}} {clock_delay} 2n 2n 498n 1u)
 ven en_source 0 pwl(0 0 {enable} 0 {{{enable} + 2n}} {{vdd}})
 vacc acc 0 {accel}
@@ -44,16 +48,18 @@ vacc acc 0 {accel}
 xbench vdd_source vddh_source clk_source en_source acc fn dout ready top_bench
 
 .tran {step} {stop} 0 {step}
-.save v(xbench.clk) v(dout) v(ready) v(xbench.xdut.yp) v(xbench.xdut.yn) i(vsupply) i(vhigh)
+.save {record} i(vsupply) i(vhigh) i(v.xbench.vfb_source) {tie}
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
 meas tran supply_current avg i(vsupply) from={measure_from} to={stop}
 meas tran high_current avg i(vhigh) from={measure_from} to={stop}
-wrdata {folder}/{name}.dat v(xbench.clk) v(dout) v(ready) v(xbench.xdut.yp) v(xbench.xdut.yn)
+meas tran feedback_current avg i(v.xbench.vfb_source) from={measure_from} to={stop}
+meas tran tie_current avg {tie} from={measure_from} to={stop}
+wrdata {folder}/{name}.dat {record}
 rusage totiter traniter tranpoints trancuriters
-rusage time
 .endc
 .end
 """
@@ -68,56 +74,70 @@ def brownian_line(seed):
     return f"vfn fn 0 trrandom(2 {step:g} 0 {sigma:.6g} 0)"
 
 
-def write_deck(folder, name, accel, ripple, args, header, netlist):
+def write_deck(folder, name, accel, ripple, args, header, netlist, step_ns):
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
-    vddh = float(os.environ.get("SIGNOFF_VDDH", 3.3))
-    supply = "{vdd}"
+    supply = f"pwl(0 0 {RAMP:g} {{vdd}})"
     if ripple:
-        # the ripple starts once the channel is awake, before the settling cycles
+        # start the ripple once the channel is awake, before the settling cycles
         start = ENABLE_AT + args.wake * PERIOD
-        corners = [(0, 0), (start, 0), (start + 2e-9, 1), (start + 151.5e-9, 1), (start + 153.5e-9, -1),
+        corners = [(RAMP, 0), (start, 0), (start + 2e-9, 1), (start + 151.5e-9, 1), (start + 153.5e-9, -1),
                    (start + 303e-9, -1), (start + 305e-9, 1)]
         points = " ".join(f"{time:.6g} {{vdd + {0.025 * level:g}}}" for time, level in corners)
-        supply = f"pwl({points}) r={start + 2e-9:.6g}"
-    cycles = args.wake + args.settle + args.cycles
-    stop = ENABLE_AT + cycles * PERIOD + 0.2e-6
+        supply = f"pwl(0 0 {points}) r={start + 2e-9:.6g}"
+    stop = ENABLE_AT + total_cycles(args) * PERIOD + 0.2e-6
     text = DECK.format(name=name, header=header, netlist=netlist, kit_cells=KIT_CELLS, root=ROOT, folder=folder,
-                       vdd=vdd, vddh=vddh, supply=supply, clock_delay="0.25u", enable=f"{ENABLE_AT:g}",
-                       accel=accel, brownian=brownian_line(args.brownian_seed), stop=f"{stop:g}", step=f"{args.step_ns:g}n",
+                       vdd=vdd, supply=supply, clock_delay="0.25u", enable=f"{ENABLE_AT:g}", accel=accel,
+                       brownian=brownian_line(args.brownian_seed), stop=f"{stop:g}", step=f"{step_ns:g}n",
+                       record=RECORD, tie=TIE, ramp=f"{RAMP:g}",
                        measure_from=f"{ENABLE_AT + (args.wake + args.settle) * PERIOD:g}")
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path
 
 
-def run_deck(path, stall_reports=20000):
-    """Run one deck, keep its log without the progress reports, and stop it if simulated time stops advancing."""
+def total_cycles(args):
+    return args.wake + args.settle + args.cycles
+
+
+def run_deck(path, label, cycles):
+    """Run one deck, report its progress, and return its log and the CPU seconds of the ngspice process."""
     log = path.with_suffix(".log")
     process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                cwd=path.parent, stdin=subprocess.DEVNULL)
-    last, repeats, stalled, kept, tail = None, 0, False, [], ""
-    while chunk := process.stdout.read1(65536):
-        text = tail + chunk.decode(errors="replace")
-        # hold back a partial report at the end of the chunk
-        cut = text.rfind("Reference value")
-        tail, text = (text[cut:], text[:cut]) if cut >= 0 and not PROGRESS.search(text[cut:]) else ("", text)
-        for time in PROGRESS.findall(text):
-            repeats = repeats + 1 if time == last else 0
-            last = time
-        kept.append(PROGRESS.sub("", text))
-        if repeats > stall_reports:
-            stalled = True
-            process.kill()
-            break
-    kept.append(PROGRESS.sub("", tail))
-    process.wait()
-    text = re.sub(r"\n\s*\n+", "\n", "".join(kept).replace("\r", "\n"))
+    kept, last = [], 0
+    for line in process.stdout:
+        text = line.decode(errors="replace")
+        kept.append(text)
+        found = PROGRESS.search(text)
+        if found:
+            last = int(found[1])
+            print(f"channel: {label} at period {last} of {cycles}", flush=True)
+
+    # reap the process here, so that its CPU time can be read
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = "".join(kept)
     log.write_text(text)
-    if stalled:
-        raise RuntimeError(f"{path.name} stalled at {last} s of simulated time; see {log}")
     if process.returncode != 0 or FAILED.search(text):
-        raise RuntimeError(f"ngspice failed on {path.name}; see {log}")
-    return text
+        raise RuntimeError(f"ngspice failed on {path.name} after period {last}; see {log}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_with_rerun(folder, name, accel, ripple, args, header, netlist):
+    """Run one case at the bench's step, and once more at 1 ns if that run stops."""
+    cycles = total_cycles(args)
+    deck = write_deck(folder, name, accel, ripple, args, header, netlist, args.step_ns)
+    try:
+        text, cpu = run_deck(deck, name, cycles)
+        return text, cpu, args.step_ns
+    except RuntimeError as error:
+        if args.step_ns <= 1.0:
+            raise
+        print(f"channel: {name} stopped ({error}); rerunning it once at a 1 ns largest step", flush=True)
+    shutil.copy(deck.with_suffix(".log"), deck.with_name(f"{name}_first.log"))
+    deck = write_deck(folder, name, accel, ripple, args, header, netlist, 1.0)
+    text, cpu = run_deck(deck, f"{name} at 1 ns", cycles)
+    return text, cpu, 1.0
 
 
 def log_value(text, name):
@@ -128,19 +148,28 @@ def log_value(text, name):
 
 
 def analyse(folder, name, text, args):
-    """Density, decisions and power of one run."""
-    columns = read_columns(folder / f"{name}.dat", 5)
-    time, clock, dout, ready, yp, yn = columns
+    """Density, limit cycle, decisions, power and cost of one run."""
+    time, clock, dout, ready, yp, yn, strobe = read_columns(folder / f"{name}.dat", 6)
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
     result = density_from_record(time, clock, dout, ready, vdd, args.settle, args.cycles)
-    strobes = result["falling"] + STROBE_AFTER_FALL
-    lead = np.interp(strobes, time, yp - yn)
-    result["limit_cycle_mv"] = 1e3 * float(np.std(lead))
-    result["inside_band"] = float(np.mean(np.abs(lead) < args.band_mv * 1e-3))
+
+    # read the lead output 1 ns before the strobe, once per recorded period
+    strobes = crossings(time, strobe, vdd / 2)
+    strobes = strobes[(strobes > result["edges"][0]) & (strobes < result["edges"][-1])]
+    if strobes.size < args.cycles - 2:
+        raise RuntimeError(f"{name}: the quantizer strobed {strobes.size} times in a record of {args.cycles} periods")
+    held = np.interp(strobes - 1e-9, time, yp - yn)
+    result["limit_cycle_mv"] = 1e3 * float(np.std(held))
+    result["inside_band"] = float(np.mean(np.abs(held) < args.band_mv * 1e-3))
+
+    # count the power that the chip draws from VDD, VDDH and VFB
     vddh = float(os.environ.get("SIGNOFF_VDDH", 3.3))
-    result["power_uw"] = -1e6 * (log_value(text, "supply_current") * vdd + log_value(text, "high_current") * vddh)
-    result["cpu_s"] = log_value(text, "Total analysis time \\(seconds\\)")
+    drawn = (log_value(text, "supply_current") * vdd + log_value(text, "high_current") * vddh
+             + log_value(text, "feedback_current") * VFB_VOLTS)
+    result["power_uw"] = -1e6 * drawn
+    result["mass_leak_pa"] = 1e12 * abs(log_value(text, "tie_current"))
     result["timepoints"] = log_value(text, "Transient timepoints")
+    result["iterations"] = log_value(text, "Transient iterations")
     return result
 
 
@@ -149,33 +178,52 @@ def main(argv=None):
     parser.add_argument("--mismatch", action="store_true", help="run +1 g and -1 g only, and print the offset")
     parser.add_argument("--wake", type=int, default=20, help="cycles from enable to the settling count")
     parser.add_argument("--settle", type=int, default=60, help="cycles after ready before the record")
-    parser.add_argument("--cycles", type=int, default=300, help="cycles in the record")
+    parser.add_argument("--cycles", type=int, default=100, help="cycles in the record")
     parser.add_argument("--band-mv", type=float, default=1.0, help="overdrive band of the quantizer")
     parser.add_argument("--brownian-seed", type=int, default=None)
     parser.add_argument("--step-ns", type=float, default=2.0, help="largest time step")
     args = parser.parse_args(argv)
+    if min(args.wake, args.settle) < 0 or args.cycles < 8 or args.step_ns <= 0:
+        parser.error("wake and settle must not be negative, the record needs 8 cycles, and the step must be positive")
 
     header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not (header and netlist and folder):
         print("channel: run me from signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are unset)", file=sys.stderr)
         return 2
     folder = Path(folder)
-    if not (ROOT / "build/sequencer.spice").exists() or not (ROOT / "build/sensor.osdi").exists():
-        print("channel: build/sequencer.spice or build/sensor.osdi is missing; run make first", file=sys.stderr)
+    built = [ROOT / "build/channel_logic.vvp", ROOT / "build/sensor.osdi"]
+    if not all(path.exists() for path in built):
+        print("channel: build/channel_logic.vvp or build/sensor.osdi is missing; run make first", file=sys.stderr)
         return 2
 
+    # ngspice lowercases the co-simulation's arguments, so the RTL sits in the run folder
+    shutil.copy(built[0], folder / built[0].name)
+
     runs = [("plus", 1.0, False), ("minus", -1.0, False)] + [("ripple", 1.0, True)] * (not args.mismatch)
-    decks = {name: write_deck(folder, name, accel, ripple, args, header, netlist) for name, accel, ripple in runs}
-    print(f"channel: {len(decks)} runs of {args.wake + args.settle + args.cycles} cycles at {os.environ.get('SIGNOFF_CORNER', 'tt')}", flush=True)
+    print(f"channel: {len(runs)} runs of {total_cycles(args)} cycles at {os.environ.get('SIGNOFF_CORNER', 'tt')}, "
+          f"largest step {args.step_ns:g} ns", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        futures = {name: pool.submit(run_with_rerun, folder, name, accel, ripple, args, header, netlist)
+                   for name, accel, ripple in runs}
+        try:
+            done = {name: future.result() for name, future in futures.items()}
+        except RuntimeError as error:
+            print(f"channel: {error}", file=sys.stderr)
+            return 1
+
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
-        texts = dict(zip(decks, pool.map(run_deck, decks.values())))
-    for name in decks:
-        results[name] = analyse(folder, name, texts[name], args)
+    for name, (text, cpu, step) in done.items():
+        try:
+            results[name] = analyse(folder, name, text, args)
+        except RuntimeError as error:
+            print(f"channel: {error}", file=sys.stderr)
+            return 1
         one = results[name]
+        one["cpu_s"], one["step_ns"] = cpu, step
         print(f"channel: {name} density {one['density']:.4f}, ready at {one['ready_us']:.2f} us, "
               f"limit cycle {one['limit_cycle_mv']:.2f} mV rms, {100 * one['inside_band']:.1f} % of decisions inside "
-              f"{args.band_mv:g} mV, {one['power_uw']:.1f} uW", flush=True)
+              f"{args.band_mv:g} mV, {one['power_uw']:.1f} uW, {cpu:.0f} s of CPU at a {step:g} ns largest step",
+              flush=True)
 
     plus, minus = results["plus"]["density"], results["minus"]["density"]
     print(f"diff = {plus - minus:.6f}")
@@ -186,14 +234,19 @@ def main(argv=None):
         print(f"power_uw = {results['plus']['power_uw']:.3f}")
     print(f"limit_cycle_mv = {results['plus']['limit_cycle_mv']:.4f}")
     print(f"inside_band = {results['plus']['inside_band']:.4f}")
+    print(f"mass_leak_pa = {max(one['mass_leak_pa'] for one in results.values()):.6g}")
+    print(f"reruns = {sum(one['step_ns'] != args.step_ns for one in results.values())}")
+
+    # report the cost of the plus run
     devices = count_devices([Path(netlist), ROOT / "cells/core.spice", ROOT / "cells/omegaxl.spice",
                              ROOT / "build/sequencer.spice", Path(os.path.expandvars(KIT_CELLS))], "omegaxl")
-    print(f"transistors = {devices}")
-    cpu = results["plus"]["cpu_s"]
-    points = results["plus"]["timepoints"]
-    total = args.wake + args.settle + args.cycles
-    print(f"timepoints_per_cycle = {points / total:.1f}")
-    print(f"cpu_per_cycle_s = {cpu / total:.4f}")
+    sequencer = count_devices([ROOT / "build/sequencer.spice", Path(os.path.expandvars(KIT_CELLS))], "sequencer")
+    cost = results["plus"]
+    total = total_cycles(args) + (ENABLE_AT + 0.2e-6) / PERIOD
+    print(f"transistors = {devices - sequencer}")
+    print(f"timepoints_per_cycle = {cost['timepoints'] / total:.1f}")
+    print(f"newton_per_timepoint = {cost['iterations'] / cost['timepoints']:.3f}")
+    print(f"cpu_per_cycle_s = {cost['cpu_s'] / total:.4f}")
     return 0
 
 

@@ -20,8 +20,8 @@ SENSE_VOLTS = 0.6
 BAND = np.linspace(10.0, 1000.0, 199)
 # Mass node at the reset: 360 fF of sensor and pad, the amplifier's gate and wiring
 MASS_FARADS = 450e-15
-# Clamped CDS node per side: the 80 fF CDS capacitor and 250 fF of lead input
-CLAMP_FARADS = 330e-15
+# Clamped CDS node per side: the 120 fF CDS capacitor, 47 fF of lead input and 8 fF of wiring
+CLAMP_FARADS = 175e-15
 
 
 def value(text, name):

@@ -33,9 +33,11 @@ xwm mass 0 cparasitic c=5f
 xwp outp 0 cparasitic c=5f
 xwn outn 0 cparasitic c=5f
 
-* lead input capacitance
-xlp xp vcm cap_cmim w=13u l=13u
-xln xn vcm cap_cmim w=13u l=13u
+* lead input capacitance, Cin and Cb of the tracking lead to its virtual ground
+xlp xp vcm cap_cmim w=5.6u l=5.6u
+xln xn vcm cap_cmim w=5.6u l=5.6u
+xwlp xp 0 cparasitic c=8f
+xwln xn 0 cparasitic c=8f
 
 * mass wiring and sensor, the electrodes reach AC ground through switches and bench wiring
 cpad mass 0 100f

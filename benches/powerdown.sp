@@ -17,9 +17,9 @@
 .param vdd=1.2 vddh=3.3
 .options reltol=1e-4 method=gear
 
-* supplies and a running clock, EN held low
-vsupply vdd_source 0 {vdd}
-vhigh vddh_source 0 {vddh}
+* supplies from zero and a running clock, EN held low
+vsupply vdd_source 0 pwl(0 0 200n {vdd})
+vhigh vddh_source 0 pwl(0 0 200n {vddh})
 vclk clk_source 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 ven en_source 0 0
 vacc acc 0 0

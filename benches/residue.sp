@@ -3,37 +3,22 @@ omegaxl charge amplifier reset residue
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../cells/bias.spice
+.include ../cells/phases.spice
 .include ../cells/chargeamp.spice
+.include ../cells/lead.spice
+.include ../cells/quantizer.spice
+.include ../cells/core.spice
 .param vdd=1.2 vddh=3.3
 .options reltol=1e-4 method=gear
 
-* phase signal with 2 ns edges through 50 Ohm and its gate load
-.subckt phase OUT high=0 low=0 rise=0 fall=0
-VS SOURCE 0 pulse({low} {high} {rise} 2n 2n {fall-rise-2n} 1u)
-RS SOURCE OUT 50
-CL OUT 0 10f
-.ends phase
+* One front end: sensor, amplifier, CDS and core. The charge step lands on the mass as
+* the reset opens, where the reset noise of the mass node is sampled.
+.subckt channel VDD VCM IAMP ILD IQ EN RST RST_N S1 S1_N S2 S2_N FW STB step=0
 
-* One channel front end: phases, sensor, amplifier and lead input. The charge step
-* lands on the mass while the reset opens, as the reset noise of the mass node does.
-.subckt channel VDD step=0
-VCMS VCM_SOURCE 0 0.6
-RCM VCM_SOURCE VCM 1k
-IAMP IAMP 0 4u
-VENS EN_SOURCE 0 {vdd}
-REN EN_SOURCE EN 50
-
-* phases
-XRST RST phase high={vdd} low=0 rise=506n fall=1050n
-XRSTN RST_N phase high=0 low={vdd} rise=506n fall=1050n
-XS1 S1 phase high={vdd} low=0 rise=52n fall=250n
-XS1N S1_N phase high=0 low={vdd} rise=52n fall=250n
-XS2 S2 phase high={vdd} low=0 rise=52n fall=502n
-XS2N S2_N phase high=0 low={vdd} rise=52n fall=502n
-
-* sensor, with the sense electrodes switching at D_S and a force pulse on FBOT
-VSTOP STOP_SOURCE 0 pulse(0 0.6 260n 2n 2n 498n 1u)
-VSBOT SBOT_SOURCE 0 pulse(0.6 0 260n 2n 2n 498n 1u)
+* sensor, sense electrodes switched at D_S, a force pulse on FBOT
+VSTOP STOP_SOURCE 0 pulse(0 0.6 285n 2n 2n 498n 1u)
+VSBOT SBOT_SOURCE 0 pulse(0.6 0 285n 2n 2n 498n 1u)
 VFBOT FBOT_SOURCE 0 pulse(0.6 2.635 530n 2n 2n 498n 1u)
 RSTOP STOP_SOURCE STOP 100
 RSBOT SBOT_SOURCE SBOT 100
@@ -50,34 +35,61 @@ CMFB SENSOR FBOT 10.17f
 RMASS SENSOR MASS 500
 CPAD MASS 0 100f
 
-* charge step of 0.3 fC as the reset of the third period opens
-VSTEP STEP_SOURCE 0 pwl(0 0 3.049u 0 3.051u {step})
-CSTEP STEP_SOURCE MASS 10f
+* charge step, gated by the real reset from the third period on
+BSTEP STEP_RAW 0 v={step}*(time > 2.9u ? 1 : 0)*(v(RST) < {vdd/2} ? 1 : 0)
+RSTEP STEP_RAW STEP_SOURCE 1k
+CSTEPF STEP_SOURCE 0 1p
+XCSTEP STEP_SOURCE MASS cap_cmim w=2.5u l=2.5u
 
-XDUT VDD 0 EN VCM IAMP MASS RST RST_N S1 S1_N S2 S2_N XP XN chargeamp
-XLP XP VCM cap_cmim w=11.5u l=11.5u
-XLN XN VCM cap_cmim w=11.5u l=11.5u
+XAMP VDD 0 EN VCM IAMP MASS RST RST_N S1 S1_N S2 S2_N XP XN chargeamp
+XCORE VDD 0 EN VCM ILD IQ XP XN FW STB YP YN D D_N core
 .ends channel
 
+* supplies, clock and enable
 VDD vdd 0 {vdd}
-XSTEP vdd channel step=30m
-XREF vdd channel step=0
+VCLK clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+RCLK clk_source clk 50
+VENS en_source 0 pwl(0 0 0.2u 0 0.202u {vdd})
+REN en_source en 50
+VCMS vcm_source 0 0.6
+RCM vcm_source vcm 1k
+
+* bias and the real phase generator, one bias block for each front end
+XBIAS vdd 0 en iamp ild iq id ok bias
+XBIASREF vdd 0 en iamp_ref ild_ref iq_ref id_ref ok_ref bias
+XPHASES vdd 0 en clk id rst rst_n s1 s1_n s2 s2_n ld ld_n stb sns fw phases
+XWSNS sns 0 cparasitic c=20f
+XWLD ld 0 cparasitic c=20f
+XWLDN ld_n 0 cparasitic c=20f
+XWID id_ref 0 cparasitic c=5f
+
+XSTEP vdd vcm iamp ild iq en rst rst_n s1 s1_n s2 s2_n fw stb channel step=30m
+XREF vdd vcm iamp_ref ild_ref iq_ref en rst rst_n s1 s1_n s2 s2_n fw stb channel step=0
 
 .control
 set num_threads=1
-save v(xstep.xdut.outp) v(xstep.xdut.outn) v(xref.xdut.outp) v(xref.xdut.outn)
-tran 0.2n 3.52u 2.9u
+save v(vdd) v(rst) v(s1) v(s2) v(xstep.xamp.outp) v(xstep.xamp.outn) v(xref.xamp.outp) v(xref.xamp.outn)
+tran 0.5n 3.6u
 
-* response to the charge alone, at the first sample and settled before the second
-let response = v(xstep.xdut.outp)-v(xstep.xdut.outn)-v(xref.xdut.outp)+v(xref.xdut.outn)
-meas tran first find response at=3.251u
-meas tran settled find response at=3.5u
+* sample times of the third period from the real phases
+let reset = v(rst) - 0.5*v(vdd)
+let clamp = v(s1) - 0.5*v(vdd)
+let connect = v(s2) - 0.5*v(vdd)
+meas tran t_open when reset=0 fall=1 from=2.95u
+meas tran t_first when clamp=0 fall=1 from=3.0u
+meas tran t_second when connect=0 fall=1 from=3.0u
+
+* response to the charge alone, at the first sample and at the second
+let response = v(xstep.xamp.outp)-v(xstep.xamp.outn)-v(xref.xamp.outp)+v(xref.xamp.outn)
+meas tran first find response at=$&t_first
+meas tran settled find response at=$&t_second
 
 * A dead amplifier settles to nothing at once. The crossing fails unless the response reaches
-* a third of its ideal 140 mV, and the figure depends on it so that the run is voided.
-meas tran alive when response=47m rise=1
+* a third of the ideal 30 mV * 9.8 fF / 2.15 fF, and the figure depends on it so that the run is voided.
+meas tran alive when response=47m rise=1 from=$&t_open
 let residue_pct = 100*abs((settled-first)/settled)*(alive/alive)
 let response_mv = 1000*settled
-print residue_pct response_mv
+let open_to_first_ns = (t_first - t_open)*1e9
+print residue_pct response_mv open_to_first_ns
 .endc
 .end

@@ -1,13 +1,14 @@
 * omegaxl bench around the top level
 .subckt top_bench VDD_SOURCE VDDH_SOURCE CLK_SOURCE EN_SOURCE ACC FN DOUT READY
 
-* supplies straight from their sources, references through 1 kOhm with board decoupling
-vcm_source vcm_ref 0 0.6
+* references through 1 kOhm, rising with the supplies
+* Nothing but the chip's own decoupling sits on the chip side of the 1 kOhm, so the
+* source impedance acts on every electrode edge. Every source starts from zero, so the
+* operating point is the unpowered one; VFB stays below VDDH while both rise.
+vcm_source vcm_ref 0 pwl(0 0 200n 0.6)
 rcm vcm_ref vcm 1k
-cvcm vcm 0 10n
-vfb_source vfb_ref 0 2.635
+vfb_source vfb_ref 0 pwl(0 0 200n 2.635)
 rfb vfb_ref vfb 1k
-cvfb vfb 0 10n
 rclk CLK_SOURCE clk 50
 ren EN_SOURCE en 50
 

@@ -17,9 +17,9 @@
 .param vdd=1.2 vddh=3.3
 .options reltol=1e-4 method=gear
 
-* supplies, clock, enable at 1 us
-vsupply vdd_source 0 {vdd}
-vhigh vddh_source 0 {vddh}
+* supplies from zero, clock, enable at 1 us
+vsupply vdd_source 0 pwl(0 0 200n {vdd})
+vhigh vddh_source 0 pwl(0 0 200n {vddh})
 vclk clk_source 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 vacc acc 0 0
@@ -27,17 +27,17 @@ vfn fn 0 0
 xbench vdd_source vddh_source clk_source en_source acc fn dout ready top_bench
 
 .tran 2n 20u 0 2n
-.save v(ready) v(xbench.clk) v(xbench.xdut.xamp.outp) v(xbench.xdut.xamp.outn) @n.xbench.xdut.xbias.xmiamp.nsg13_hv_nmos[ids]
+.save v(ready) v(xbench.clk) v(xbench.xdut.s1) v(xbench.xdut.xamp.outp) v(xbench.xdut.xamp.outn) @n.xbench.xdut.xbias.xmiamp.nsg13_hv_nmos[ids]
 .control
 run
 let cm = (v(xbench.xdut.xamp.outp) + v(xbench.xdut.xamp.outn)) / 2
 let ibias = @n.xbench.xdut.xbias.xmiamp.nsg13_hv_nmos[ids]
 meas tran t_ready when v(ready)=0.6 rise=1
-* the common mode and the bias at the clock edge after ready, and at the end
-meas tran edge_ready when v(xbench.clk)=0.6 rise=1 from=$&t_ready
-let t_cm = edge_ready + 9n
-meas tran cm_ready find cm at=$&t_cm
-meas tran cm_settled find cm at=19.26u
+* the common mode at the first CDS sample after ready and near the end, the bias at ready
+meas tran t_sample when v(xbench.xdut.s1)=0.6 fall=1 from=$&t_ready
+meas tran cm_ready find cm at=$&t_sample
+meas tran t_last when v(xbench.xdut.s1)=0.6 fall=1 from=18.5u
+meas tran cm_settled find cm at=$&t_last
 meas tran i_ready find ibias at=$&t_ready
 meas tran i_settled avg ibias from=18u to=20u
 let ready_us = (t_ready - 1.002u) * 1e6

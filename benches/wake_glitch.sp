@@ -17,9 +17,9 @@
 .param vdd=1.2 vddh=3.3
 .options reltol=1e-4 method=gear
 
-* supplies, clock, enable at 1 us
-vsupply vdd_source 0 {vdd}
-vhigh vddh_source 0 {vddh}
+* supplies from zero, clock, enable at 1 us
+vsupply vdd_source 0 pwl(0 0 200n {vdd})
+vhigh vddh_source 0 pwl(0 0 200n {vddh})
 vclk clk_source 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 ven en_source 0 pwl(0 0 1u 0 1.002u {vdd} 12.3u {vdd} 12.302u 0 12.312u 0 12.314u {vdd})
 vacc acc 0 0

@@ -17,9 +17,9 @@
 .param vdd=1.2 vddh=3.3
 .options reltol=1e-4 method=gear
 
-* supplies, clock, enable at 1 us
-vsupply vdd_source 0 {vdd}
-vhigh vddh_source 0 {vddh}
+* supplies from zero, clock, enable at 1 us
+vsupply vdd_source 0 pwl(0 0 200n {vdd})
+vhigh vddh_source 0 pwl(0 0 200n {vddh})
 vclk clk_source 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 vacc acc 0 0
@@ -30,10 +30,10 @@ xbench vdd_source vddh_source clk_source en_source acc fn dout ready top_bench
 .param level=0
 .ic v(xbench.xdut.xamp.cmc)={level*vdd} v(xbench.xdut.xamp.xcmfb.topp)={level*vdd} v(xbench.xdut.xamp.xcmfb.topn)={level*vdd} v(xbench.xdut.xamp.xcmfb.bottom)={level*vdd}
 
-.tran 2n 15u 0 2n
-.save v(ready) v(xbench.clk) v(xbench.xdut.amp_en) v(xbench.xdut.xamp.outp) v(xbench.xdut.xamp.outn)
+.tran 2n 15.5u 0 2n
+.save v(ready) v(xbench.clk) v(xbench.xdut.amp_en) v(xbench.xdut.s1) v(xbench.xdut.xamp.outp) v(xbench.xdut.xamp.outn)
 .control
-* each start state in turn, the common mode at every clock edge from AMP_EN to READY
+* each start state in turn, the common mode at the first CDS sample of every period from AMP_EN to READY
 foreach state 0 1
   if $state = 1
     alterparam level=1
@@ -43,12 +43,13 @@ foreach state 0 1
   let cm = (v(xbench.xdut.xamp.outp) + v(xbench.xdut.xamp.outn)) / 2
   meas tran t_amp when v(xbench.xdut.amp_en)=0.6 rise=1
   meas tran t_ready when v(ready)=0.6 rise=1
-  meas tran cm_settled find cm at=14.26u
+  meas tran t_last when v(xbench.xdut.s1)=0.6 fall=1 from=14u
+  meas tran cm_settled find cm at=$&t_last
   let edge = t_amp
   while edge < t_ready
     meas tran next_edge when v(xbench.clk)=0.6 rise=1 from=$&edge
-    let t_cm = next_edge + 9n
-    meas tran cm_edge find cm at=$&t_cm
+    meas tran t_sample when v(xbench.xdut.s1)=0.6 fall=1 from=$&next_edge
+    meas tran cm_edge find cm at=$&t_sample
     let cm_edge_mv = 1000 * (cm_edge - cm_settled)
     print cm_edge_mv
     let edge = next_edge + 10n

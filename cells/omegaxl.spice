@@ -2,7 +2,11 @@
 .subckt omegaxl VDD VSS VDDH CLK EN VCM VFB MASS STOP SBOT FTOP FBOT DOUT READY
 
 * wake-up order
-xseq CLK EN OK BIAS_EN AMP_EN LOOP_EN READY VDD VSS sequencer
+xseq CLK EN OK SEQ_BIAS SEQ_AMP SEQ_LOOP SEQ_READY VDD VSS sequencer
+xbufbias BIAS_EN SEQ_BIAS VDD VSS sg13g2_buf_1
+xbufamp AMP_EN SEQ_AMP VDD VSS sg13g2_buf_1
+xbufloop LOOP_EN SEQ_LOOP VDD VSS sg13g2_buf_1
+xbufready READY SEQ_READY VDD VSS sg13g2_buf_1
 xbias VDD VSS BIAS_EN IAMP ILD IQ ID OK bias
 
 * period phases
@@ -10,7 +14,7 @@ xphases VDD VSS BIAS_EN CLK ID RST RST_N S1 S1_N S2 S2_N LD LD_N STB SNS FW phas
 
 * sense, lead and decision
 xamp VDD VSS AMP_EN VCM IAMP MASS RST RST_N S1 S1_N S2 S2_N XP XN chargeamp
-xcore VDD VSS AMP_EN VCM ILD IQ XP XN LD LD_N STB YP YN D D_N core
+xcore VDD VSS AMP_EN VCM ILD IQ XP XN FW STB YP YN D D_N core
 
 * electrodes
 xdrivers VDD VSS VDDH VCM VFB LOOP_EN SNS FW D STOP SBOT FTOP FBOT drivers
@@ -29,8 +33,11 @@ xwxp XP VSS cparasitic c=8f
 xwxn XN VSS cparasitic c=8f
 xwmass MASS VSS cparasitic c=15f
 xwrst RST VSS cparasitic c=20f
+xwrstn RST_N VSS cparasitic c=20f
 xws1 S1 VSS cparasitic c=20f
+xws1n S1_N VSS cparasitic c=20f
 xws2 S2 VSS cparasitic c=20f
+xws2n S2_N VSS cparasitic c=20f
 xwld LD VSS cparasitic c=20f
 xwstb STB VSS cparasitic c=15f
 xwsns SNS VSS cparasitic c=20f

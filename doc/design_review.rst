@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before circuit work by reading and arithmetic against the
-specification. A second reading of the plan added case S1. Each line gives the
-failing case, its severity, the fix that the design carries and the bench or
-test that covers it. The benches are those of ``signoff/omegaxl.toml``.
+specification. A second reading of the plan added case S1. The first cut was then
+read as netlists and waveforms, with short block runs and diagnosis runs of the
+whole channel (cases F1 to F9), and the revised plan was read once more (cases P1
+to P4). Each line gives the failing case, its severity, the fix that the design
+carries and the bench or test that covers it. The benches are those of
+``signoff/omegaxl.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +98,96 @@ test that covers it. The benches are those of ``signoff/omegaxl.toml``.
        on the extracted netlist at all three corners. Until then both overdrive
        rows stay pending.
      - not built yet (signoff/pending)
+   * - F1
+     - The whole channel stops with 'Timestep too small' at a 20 ns largest
+       step, and a period costs 19 s of CPU at 2 ns (1550 timepoints, 622
+       transistors, 250 of them in the idle sequencer).
+     - blocker
+     - The channel runs at a 2 ns largest step with KLU, and a run that stops is
+       run once more at 1 ns and says so. The sequencer runs as its RTL through
+       d_cosim, behind standard-cell buffers, and the phase generator is leaner.
+     - bench ``channel`` prints ``timepoints_per_cycle`` (row
+       ``channel_timepoints``), ``newton_per_timepoint``, ``cpu_per_cycle_s``
+       and ``reruns``
+   * - F2
+     - The lead's b falls to 0.71 of its capacitor ratio in place, because Cb
+       shares its charge with Cin and Cs when the lead switches.
+     - blocker
+     - The lead auto-zeroes during the force window. Cb keeps x[n-1] on a
+       floating plate, Cin stays on the CDS output, and A = (Cin + Cb)/CF,
+       b = Cb/(Cin + Cb), c = 0 are set by their values in place.
+     - bench ``chain`` prints A, b and c at every corner and with mismatch
+   * - F3
+     - The CDS divider of 0.27 leaves about 3.4 mV rms of limit cycle at the
+       quantizer.
+     - major
+     - The lead's input capacitance is cut to minimum MIM units, which raises
+       the divider.
+     - bench ``chain`` prints the divider; ``channel`` prints the limit cycle
+       at the quantizer, read 1 ns before the strobe
+   * - F4
+     - The lead's offset reaches YP - YN multiplied by about 24.
+     - major
+     - The lead amplifier stores its own offset during the force window every
+       period.
+     - bench ``chain`` prints the offset with mismatch (row ``lead_offset``);
+       ``mismatch`` prints ``offset_g``
+   * - F5
+     - rhigh delays spread from 0.59 to 1.60 times nominal over the corners.
+     - major
+     - rppd-MIM ramps, each read by a comparator against a divider of VDD.
+     - bench ``phases`` (rows ``phases_margin``, ``phases_df_match``,
+       ``phases_ds_match``); ``residue`` runs on the real phase generator
+   * - F6
+     - The channel record began 10 periods after READY and held 40 periods,
+       inside the wake-up ring.
+     - major
+     - The record starts 60 periods after READY and holds 100.
+     - bench ``channel`` and ``mismatch`` arguments
+   * - F7
+     - 10 nF on the chip side of the 1 kOhm hid the reference impedance, and
+       the power left out VFB.
+     - minor
+     - VCM and VFB reach the chip through 1 kOhm with only the on-chip
+       decoupling, and the power counts VDD, VDDH and VFB.
+     - ``benches/top_bench.spice``; bench ``channel`` (``power_uw``)
+   * - F8
+     - The drivers drew nothing from VDDH, and VFB carried switching current.
+     - minor
+     - Level shifters on VDDH with stacked devices, and break-before-make
+       between the VCM and VFB switches.
+     - bench ``drivers`` (row ``hv_stress`` at every corner)
+   * - F9
+     - Some met figures did not measure what their rows say.
+     - minor
+     - The overdrive at the search's floor is reported as the search step, the
+       wake common mode is read at the first CDS sample, and the mass leak is
+       taken from the running channel.
+     - benches ``quantizer``, ``wake``, ``wake_states``, ``channel``
+       (``mass_leak_pa``)
+   * - P1
+     - With the first cut's amplifier speed the timing margins do not hold at
+       the extremes of the rppd-MIM delays.
+     - major
+     - D_S moves to about 285 ns at tt, and the amplifier's own settling time
+       constant is held at or below about 30 ns with the final CDS load.
+     - bench ``chain`` prints both margins in units of its own tau at every
+       corner
+   * - P2
+     - Level shifters on VDDH put 3.6 V across their devices at VDDH = 3.6 V.
+     - major
+     - Stacked shifters with a mid-rail made from VDDH alone.
+     - bench ``drivers``, also with VFB and with VDD at 0 V
+   * - P3
+     - The density budget did not close with a 100-period record.
+     - major
+     - c = 0 from the auto-zeroing lead and T0 near 50, so the table carries
+       0.010 for finite loop gain and 0.007 for the estimator.
+     - ``model/loop_study.py`` on the chain's measured figures; row
+       ``density_diff_tt``
+   * - P4
+     - The phase generator's transistor budget did not fit what it must hold.
+     - minor
+     - About 80 transistors are budgeted; the whole channel's accepted
+       timepoints a period are a counted row.
+     - row ``channel_timepoints``

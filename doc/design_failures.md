@@ -43,6 +43,25 @@ Every lead switch is a PMOS with its bulk at VDD.
 **The quantizer did not decide at ss_cold with a -50 mV supply step.** The preamplifier output sat below the
 latch's input threshold. The preamplifier drop was lowered (8 uA tail, 85 kOhm loads, wider inputs).
 
+## Phase generator
+
+**A comparator output stopped near half the rail.** A five-transistor comparator with NMOS inputs at 0.5 to
+0.7 VDD pulled its output down only to its tail node, about 0.5 V, and left the gates it drove half on. D_S then
+differed by 10 ns between the clock edges and S1 fell after SNS rose. A sink of half the tail current on the
+output now gives a rail-to-rail swing with equal slew both ways.
+
+**D_F differed by 3.7 ns between the clock edges.** A rising comparator output was 3 to 4 ns slower than a
+falling one, with about 25 mV of built-in offset from unequal drain voltages, and the two clock edges use
+opposite output transitions on the D_F ramp. A copy of the load diode on the comparator's far drain and a 2 uA
+tail bring the difference to 1.2 to 1.4 ns.
+
+**The solver stalled at clock edges.** A dummy diode node floated at zero current while the D_F ramp was high,
+and the stack nodes of a three-input NOR were pushed about 0.2 V above VDD by a slow comparator edge. A 0.15 uA
+bleed holds the diode, and the slow input now sits next to the NOR's output.
+
+**The threshold taps moved 25 mV between half-periods.** The comparators kicked the divider taps. A 490 fF MIM
+on each tap holds them.
+
 ## Bias and drivers
 
 **The bias drew 0.93 uA with EN low at ff_hot.** LV NMOS mirrors leak about 8 nA/um at VGS = 0. The core, output
@@ -54,6 +73,29 @@ NMOS copy of the core current.
 **A level-shifter node went to -0.59 V, giving 3.16 V across an HV device.** The input NMOS gate-drain
 capacitance kicked the latch node below VSS. The first drivers were replaced by a leaner block with three
 shifters, whose worst stress is 3.02 V.
+
+**A PMOS switch could not park its electrode.** Parking through a grounded VFB rail left an electrode whose
+latch sat in the VFB state floating near 1 V, because the PMOS stops at its threshold. NMOS devices now hold the
+force latches idle, and the VCM switch parks the electrode through the grounded VCM node.
+
+**The drivers drew 49 uA from VDDH with VDD missing.** With both latch inputs low, a latch's low node floated
+to mid-rail at ff_hot, and the inverter after it pulled the drive rail down to 2.2 V and let VFB through. The
+idle-hold NMOS devices fix the latch, and the set stacks are blocked by the enable so that they do not fight
+it during wake-up.
+
+**A node floated with VFB at 0 V.** A series VFB cut-off PMOS cannot conduct with its source and gate at 0 V.
+Its node was kicked to -0.45 V, 3.55 V from gate to source. The series PMOS is gone, and the switch gate held
+at the drive rail is the cut-off.
+
+**Latch undershoot put 3.32 V across a latch PMOS at ff_hot.** The input NMOS gate-drain charge pushed the low
+latch node 0.2 to 0.3 V below VSS. A weaker rail diode (rail at most 2.96 V) and 5 fF wire loads on the
+switch-gate nets bring the worst stress to 3.17 V.
+
+**The park took about 2 us.** The ratioed park node drove the large gates directly, and VFB stayed connected
+while VCM was already parked. Two inverters now follow the ratioed node.
+
+**A fixed 0.4 V threshold said the VFB switch never opens at ss_cold.** The drivers bench now takes the
+threshold from replica switches at each corner.
 
 ## Whole-channel simulation
 
