@@ -1,9 +1,13 @@
 * Sequencer RTL through d_cosim
 .subckt sequencer CLK EN OK BIAS_EN AMP_EN LOOP_EN READY VDD VSS
 
-* sample the analog inputs at mid-rail
-asample [CLK EN OK] [clock_d enable_d ok_d] sequencer_sample
-.model sequencer_sample adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
+* sample the clock at mid-rail, EN and OK with a third of VDD of hysteresis
+* With one threshold on EN and OK too, the ss_cold channel stopped 1.75 us in with 'Timestep too
+* small'. The clock keeps one threshold, since an unknown level between two would clock the flops twice.
+asample [CLK] [clock_d] sequencer_sample
+.model sequencer_sample adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+acontrol [EN OK] [enable_d ok_d] sequencer_control
+.model sequencer_control adc_bridge(in_low={vdd/3} in_high={2*vdd/3} rise_delay=10p fall_delay=10p)
 
 * run the RTL in Icarus, with the channel bench's progress count
 alogic [clock_d enable_d ok_d] [bias_d amp_d loop_d ready_d] sequencer_rtl

@@ -23,22 +23,24 @@ carries and the bench or test that covers it. The benches are those of
        so the density difference reads about 0.41.
      - blocker
      - The loop study moved the zero to b = 0.6 and the pole to c = 0. The lead
-       is an active stage with A = 16, b = 0.59 and c = 0 (noiseless difference
-       0.495 in the study for these values).
+       auto-zeroes every period and measures A = 20.4, b = 0.596 and c = 0.013 in
+       place at tt (noiseless difference 0.495 in the study on these figures).
      - ``model/loop_study.py``, row ``density_diff_tt`` (bench ``channel``)
    * - R2
      - A passive lead hands the quantizer less than its own resolution.
      - blocker
-     - Active lead with a gain of 16 in front of a preamplifier and StrongARM
-       latch; the quantizer is held to 1 mV of overdrive and of memory.
+     - Active lead with a gain of 20 in front of a preamplifier and StrongARM
+       latch. The quantizer is held to 1 mV of overdrive and of memory.
      - bench ``quantizer`` (both trip points), ``channel`` prints the limit
        cycle at the quantizer and the share of decisions inside 1 mV
    * - R3
      - The first CDS sample is taken while the amplifier still settles from the
        reset, so 0.67 of the mass-node reset charge reaches x[n].
      - blocker
-     - The first sample is at CLK rising + 250 ns, 200 ns after the reset opens.
-     - bench ``residue`` (row ``reset_residue``, at most 1 % at every corner)
+     - The first sample is at CLK rising + D_S - 10 ns, about 214 ns after the
+       reset opens at tt.
+     - bench ``residue`` on the real phase generator (row ``reset_residue``, at
+       most 1 % at every corner); bench ``chain`` (row ``reset_margin``)
    * - R4
      - Electronic noise lowers the relay's slow gain (T0 at most 0.6/n_eff).
      - major
@@ -50,7 +52,8 @@ carries and the bench or test that covers it. The benches are those of
      - A plain LV NMOS tie from MASS to VSS leaks about 1.3 nA at ff_hot.
      - major
      - The tie is a T-switch whose middle node is held at VCM while it is off.
-     - bench ``massleak`` (row ``mass_leak``, at most 20 pA at ff_hot)
+     - bench ``channel`` prints the mean tie current over its record (row
+       ``mass_leak``, at most 20 pA at ff_hot)
    * - R6
      - The SC CMFB starts 0.15 to 0.2 V off and needs 12 to 14 periods.
      - major
@@ -66,17 +69,18 @@ carries and the bench or test that covers it. The benches are those of
    * - R8
      - Fifteen channel runs of 600 cycles do not fit CI.
      - major
-     - The first measured runs cost about 19 s of CPU a period at the 2 ns step
-       that the whole channel needs, so CI records 40 periods after 10 settling
-       periods, short of the 300 that the density rows need (signoff/pending).
+     - The record is 60 settling and 100 measured periods (design review F6).
+       The sequencer runs as RTL in the channel, and the whole channel's cost is
+       printed (design review F1).
      - bench ``channel`` prints transistors, timepoints and CPU per cycle; CI
        prints its wall time
    * - R9
      - High-voltage devices see 3.6 V between gate and source.
      - minor
-     - The high-voltage gate drive comes from VFB (at most 2.635 V), so no
-       sg13_hv device sees more than 3.3 V; L is at least 0.6 um (NMOS) and
-       0.5 um (PMOS).
+     - The level shifters run from a drive rail one PMOS drop below VDDH (at
+       most 2.96 V), with their wells on that rail, and the force switches have
+       their wells on VFB, so no sg13_hv device sees more than 3.3 V; L is at
+       least 0.6 um (NMOS) and 0.5 um (PMOS).
      - bench ``drivers`` (row ``hv_stress``, at most 3.3 V)
    * - R10
      - Electrodes are neither parked nor cut off while one supply is missing.
@@ -88,7 +92,7 @@ carries and the bench or test that covers it. The benches are those of
      - The quantizer's power line does not cover its noise and timing.
      - minor
      - Power lines of 120, 40 and 35 uW for the charge amplifier, lead and
-       quantizer.
+       quantizer; the chain bench prints the core's power.
      - row ``power`` (bench ``channel``)
    * - S1
      - The overdrive rows are held on the schematic only, while the
@@ -106,6 +110,8 @@ carries and the bench or test that covers it. The benches are those of
      - The channel runs at a 2 ns largest step with KLU, and a run that stops is
        run once more at 1 ns and says so. The sequencer runs as its RTL through
        d_cosim, behind standard-cell buffers, and the phase generator is leaner.
+       The stall itself is not removed; the runs of its search are in the
+       design notes (Channel simulation).
      - bench ``channel`` prints ``timepoints_per_cycle`` (row
        ``channel_timepoints``), ``newton_per_timepoint``, ``cpu_per_cycle_s``
        and ``reruns``
@@ -121,8 +127,8 @@ carries and the bench or test that covers it. The benches are those of
      - The CDS divider of 0.27 leaves about 3.4 mV rms of limit cycle at the
        quantizer.
      - major
-     - The lead's input capacitance is cut to minimum MIM units, which raises
-       the divider.
+     - The lead's input capacitance is cut to minimum MIM units (47 fF) and the
+       CDS capacitor grows to 120 fF, for a divider of 0.68.
      - bench ``chain`` prints the divider; ``channel`` prints the limit cycle
        at the quantizer, read 1 ns before the strobe
    * - F4
@@ -154,7 +160,7 @@ carries and the bench or test that covers it. The benches are those of
    * - F8
      - The drivers drew nothing from VDDH, and VFB carried switching current.
      - minor
-     - Level shifters on VDDH with stacked devices, and break-before-make
+     - Level shifters on a drive rail made from VDDH alone, and break-before-make
        between the VCM and VFB switches.
      - bench ``drivers`` (row ``hv_stress`` at every corner)
    * - F9
@@ -176,7 +182,9 @@ carries and the bench or test that covers it. The benches are those of
    * - P2
      - Level shifters on VDDH put 3.6 V across their devices at VDDH = 3.6 V.
      - major
-     - Stacked shifters with a mid-rail made from VDDH alone.
+     - A stacked shifter cannot meet 3.3 V once drain and source to bulk count,
+       so the shifters run on one drive rail made from VDDH alone, one PMOS drop
+       below it, with their wells on that rail.
      - bench ``drivers``, also with VFB and with VDD at 0 V
    * - P3
      - The density budget did not close with a 100-period record.

@@ -5,21 +5,19 @@
 The loop study (`model/loop_study.py`) is a behavioural model of the channel at the period timing of the
 architecture: the mass with its spring and damping, the parallel-plate sense and force electrodes driven by
 the actual electrode voltages, the charge amplifier with CDS, the active lead
-y[n] = c y[n-1] + A (x[n] - b x[n-1]), the one-bit quantizer with its input noise and last-bit band, and the
-half-period force. It sets the lead so that the DC loop gain T0 reaches about 50 without noise.
+y[n] = c y[n-1] + A (x[n] - b x[n-1]), the one-bit quantizer with its input noise, last-bit band and offset,
+and the half-period force. The first sample sits at D_S - 10 ns with D_S = 285 ns.
 
 A first-order lead cannot hold its output with a pole near DC, because a pole at c close to 1 adds a third
 integrator to the two of the mass and the loop goes unstable (c = 0.9 gives a limit cycle of several volts in
-the study). The best first-order choices lie at c of 0 or below, with the zero moved to b of about 0.6. The
-lead is therefore realised with c = 0: the damping capacitor returns the opposite output into the feedback, so
-it cancels the memory of the feedback capacitor (see the lead below).
+the study). The best first-order choices lie at c of 0 or below, with the zero moved to b of about 0.6, and the
+lead is built with c = 0.
 
-Command: `python3 model/loop_study.py` (the defaults are the chosen lead). Figures of that run, over 3000
-measured cycles after 400 settling cycles:
+Figures of `python3 model/loop_study.py` with its defaults (the chosen lead A = 20, b = 0.6, c = 0 and a CDS
+gain of 0.6), over 4000 measured cycles after 400 settling cycles, at the first cut's timing (D_S = 260 ns):
 
 | Quantity | Figure |
 |---|---|
-| Lead | A = 20, b = 0.6, c = 0 |
 | Density difference, noiseless | 0.4903 |
 | DC loop gain estimate, noiseless | 50 |
 | Limit cycle at the quantizer | 10.3 mV rms |
@@ -30,77 +28,156 @@ measured cycles after 400 settling cycles:
 | With Brownian noise | 0.4911 |
 | Cycles until the running density holds within 0.02 | 100 |
 
-The electronic noise lowers the relay's slow gain, as design review R4 found: at the budget of 0.031 aF/rtHz the
-noisy loop reads 0.42. The transistor runs are noiseless, so the channel rows see the deterministic loop.
-The lead as built has 32 input units, 13 b units and one unit each of feedback and damping capacitance, for
-A = 16, b = 0.59 and c = 0 (the study gives 0.495 for these values with the CDS gain of the study). A scratch
-transient of the lead and quantizer alone, driven with a known x[n] sequence, fitted A = 14.2, b = 0.61 and
-c = 0.02 at tt.
+The electronic noise lowers the relay's slow gain, as design review R4 found. The transistor runs are
+noiseless, so the channel rows see the deterministic loop.
 
-The loop needs about 100 cycles after READY before the density holds within 0.02. The channel bench in CI
-settles for fewer cycles than that (see Channel simulation below).
+### Rerun on the measured chain
+
+The study was run again with the figures that the `chain` bench measured in place (next section), each with
+its own corner's A, b, c, CDS gain and offset at YP - YN. Commands, from `model/`:
+`python3 loop_study.py --lead 20.43 0.5956 0.0134 --cds-gain 0.6664 --offset-mv 0.2047` (tt),
+`--lead 19.71 0.5946 0.0041 --cds-gain 0.5401 --offset-mv 2.265` (ss_cold) and
+`--lead 20.49 0.5963 0.0172 --cds-gain 0.7012 --offset-mv 2.164` (ff_hot).
+
+| Chain figures of | Density difference, noiseless | Limit cycle at +1 g / -1 g | Cycles to settle |
+|---|---|---|---|
+| tt | 0.4952 | 3.82 / 10.88 mV rms | 100 |
+| ss_cold | 0.4937 | 2.99 / 8.85 mV rms | 100 |
+| ff_hot | 0.4940 | 4.03 / 11.14 mV rms | 100 |
+
+The loop settles into one of two patterns, one with about 11 mV rms at the quantizer and a tighter one near
+3.8 mV. At +1 g the tight one appears whenever the offset is slightly positive, and the study's own choice at
+D_S = 285 ns gives 9.8 and 8.2 mV. The 10 mV that the quantizer's band and noise budget assume therefore does
+not hold in every pattern, whatever the chain's gain. The measured overdrive (0.026 mV at tt) is far below
+either pattern, so the density difference stays near 0.494 in the study.
+
+## Gain chain
+
+The `chain` bench runs the charge amplifier, the CDS and the core with the real phase generator and the bias
+block, with the mass node loaded as in the channel, and steps a known charge onto MASS through a MIM
+capacitor. It fits A, b and c from several periods and reads the offset at YP - YN for zero charge.
+
+| Figure | tt | ss_cold | ff_hot | tt, 8 mismatch samples |
+|---|---|---|---|---|
+| A | 20.43 | 19.71 | 20.49 | 20.34 to 20.76 |
+| b | 0.5956 | 0.5946 | 0.5963 | 0.589 to 0.602 |
+| c | 0.013 | 0.004 | 0.017 | 0.013 to 0.016 |
+| CDS divider | 0.683 | 0.669 | 0.683 | 0.682 to 0.690 |
+| CDS gain (x per charge, times 2.15 fF) | 0.666 | 0.540 | 0.701 | 0.651 to 0.681 |
+| Offset at YP - YN, zero charge | 0.20 mV | 2.27 mV | 2.16 mV | -7.90 to +6.89 mV |
+| Settling time constant after the sense step | 36.7 ns | 29.8 ns | 33.4 ns | 35.2 to 38.1 ns |
+| Settling time constant with Cs clamped | 48.6 ns | 66.9 ns | 41.7 ns | 46.5 to 51.7 ns |
+| Reset opening to first sample | 4.41 tau | 3.74 tau | 4.29 tau | 4.22 to 4.55 tau |
+| Sense step to second sample | 6.12 tau | 5.88 tau | 8.16 tau | 5.96 to 6.51 tau |
+
+These figures come from `signoff sim` runs of the `chain` bench on the schematic, with the phase generator as
+it stood while the lead was designed; the phase generator's final edges moved the first window by a few ns.
+The first margin misses its 4.6 tau at every corner. The clamped settling of the charge amplifier, with its
+small feedback factor, is 42 to 67 ns with the 120 fF CDS capacitor, and about 40 to 50 ns with the first
+cut's 80 fF, so no CDS capacitor meets both this margin and the divider. A faster charge amplifier or a longer
+first window is needed, and both rows stand in `signoff/pending`. The CDS gain at ss_cold is 0.54 against the
+study's 0.6, because the charge amplifier's own gain there is 0.81 of ideal.
 
 ## Lead
 
-The lead's feedback capacitor CF is never reset, so YP and YN hold y[n] while the quantizer strobes after LD
-falls. The damping capacitor Cd, equal to CF, shares the switched plate of the input capacitor. While LD is low
-its other plate takes the opposite output, so at LD rising it carries -y[n-1] into the feedback while CF carries
-+y[n-1], and c = (CF - Cd)/(CF + Cd) = 0.
+Cin stays on the CDS output, and Cb has its own plate that follows XP while the lead tracks. During the force
+window (FW high) the lead auto-zeroes: the amplifier runs in unity feedback, the output plate of CF goes to
+VCM, and XP and XN are cleared to VCM. Cb keeps x[n-1] on its floating plate, so in the next tracking phase
+A = (Cin + Cb)/CF, b = Cb/(Cin + Cb) and c is near 0, because CF is reset every period. None of these depends
+on the parasitics at XP, which is what made b collapse in the first cut. The unit is the smallest MIM (2.13 fF):
+9 units of Cin and 13 of Cb over one unit of CF, a ratio of 22 that reads 20 in place, since the tracking loop
+crosses over near 2.4 MHz. A small gate block inside the lead turns FW and EN into non-overlapping tracking and
+auto-zero phases, and LD and LD_N from the phase generator now drive only their wire load.
+
+The phase margin of the lead stage, worst of tracking, holding and auto-zero, differential and common mode, is
+73.5 degrees at tt, 60.5 at ss_cold (the auto-zero loop) and 75.8 at ff_hot (bench `loopgain`, lead deck). The
+quantizer bench on the new core reads an overdrive of 0.026 mV at tt, which is the search's floor and is now
+reported as the search step.
 
 ## Phase generator
 
-Every delay of the phase generator is a resistor (rhigh) charging a MIM capacitor, read by an inverter pair. A
-delay that must be equal on both clock edges (D_F and D_S) uses two matched rising-edge delays, one on the clock
-and one on its complement, which set and reset a NOR latch. Both edges then cross the same threshold on the same
-kind of ramp, so they match whatever the corner does to R, C and the threshold. The other edges come from gates
-whose order is fixed by construction (S2 falls before RST closes and LD falls; STB falls before LD rises and
-rises 7 ns after LD falls; S1 and S2 rise 4.5 ns after RST opens).
+D_F comes from a 54 kOhm rppd charging a 600 fF MIM from the gated clock. One comparator reads the ramp at half
+VDD, so both clock edges use the same ramp and comparator, and a second comparator on the same ramp at 0.68 VDD
+opens the reset about 20 ns later. D_S comes from a 204 kOhm rppd and a 1 pF MIM whose ramp restarts on each
+clock edge, read by two matched comparators at 0.666 and 0.68 VDD for the first sample and the sense step. The
+thresholds come from one rhigh divider of VDD, switched off while EN is low, and every comparator runs from the
+bias block's ID sink. The short delays (the late clock, the reset-to-CDS gap, the LD-to-STB gap) are small
+rppd-MIM stages read by gates, and the outputs are slew-limited gates.
 
-The bias's delay current ID is not used. Its sink ends in a diode inside the block, so that the bias output sits
-in its working state. The delays therefore follow R and C of the corner instead of the bias current. At tt
-(bench phases_tb, run standalone with the tt models) D_F is 30.3 and 30.4 ns on the two edges, D_S 257.3 and
-258.3 ns, the smallest margin between ordered edges 2.85 ns, and the block draws 7.8 uW. The other corners were
-not run with this version.
+| Figure (bench `phases`, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| D_F after CLK rising / falling | 30.53 / 29.17 ns | 36.90 / 35.73 ns | 25.17 / 23.96 ns |
+| D_S after CLK rising / falling | 276.19 / 275.87 ns | 325.86 / 325.62 ns | 227.79 / 227.54 ns |
+| Reset opens / first sample, after CLK rising | 52.3 / 266.6 ns | 63.3 / 313.3 ns | 42.8 / 221.8 ns |
+| Second sample / reset closes / strobe, after CLK falling | 0.62 / 5.73 / 11.6 ns | 1.05 / 9.57 / 18.1 ns | 0.44 / 3.87 / 8.5 ns |
+| Smallest ordering margin | 5.03 ns | 7.38 ns | 3.37 ns |
+| Power | 14.3 uW | 9.9 uW | 20.9 uW |
+| Accepted timepoints a period, block alone | 864 | 828 | 885 |
+
+The block has 94 transistors against the plan's 80, and the strobe comes at CLK falling + 18.1 ns at ss_cold
+against the table's 15 ns, which still leaves the bit 17.6 ns before the force window opens.
 
 ## Drivers
 
-The drivers take their high-voltage gate drive from VFB (at most 2.635 V) and not from VDDH, so no sg13_hv
-device can see more than VFB between two terminals (bench drivers_tb: 3.01 V at tt, 2.98 V at ss_cold and
-2.99 V at ff_hot, the overshoot of latch nodes above VFB). The block draws about 2 uW from VFB and nothing from
-VDDH, against the plan's 20 uW from VDDH. It parks every electrode at VSS while EN is low or VDD is absent.
-With VDDH absent and VDD present it keeps working, since it does not need VDDH. The VFB and VCM switches of a
-force electrode share one gate node, so a short shoot-through from VFB into VCM happens at each force edge,
-inside the amplifier reset. It has not been measured.
+The plan's stacked shifter, with PMOS wells at VDDH and gates between a mid-rail and VDDH, cannot meet the
+3.3 V limit once drain-to-bulk and source-to-bulk are counted: HV NMOS bulks sit at VSS and PMOS wells at VDDH,
+so any node that swings from 0 to 3.6 V puts 3.6 V from drain to bulk on one of them. The drivers therefore take
+one drive rail, one HV PMOS drop below VDDH, with a 0.15/200 um NMOS bleed and 1 pF of MIM. It is made from VDDH
+alone, so it holds with EN low and with VDD or VFB absent, and sits at 2.56 V at tt, 2.17 V at ss_cold and
+2.95 V at ff_hot. The level shifters are plain cross-coupled latches on that rail, with their PMOS wells on the
+rail. The force switches have their wells on VFB, so VFB at 0 V stresses nothing, and VFB carries only the
+electrodes' charge. A ratioed stage sets the park node when EN is low or VDD is gone, followed by two
+inverters, and the latch pulls its falling node down before the other node rises, so the VCM and VFB switches
+break before they make.
+
+| Figure (bench `drivers`, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest voltage between two terminals of an HV device | 2.775 V | 2.766 V | 3.167 V |
+| Slowest electrode settling to 1 % | 8.55 ns | 9.75 ns | 7.87 ns |
+| Break-before-make gap, force electrodes | 1.15 ns | 1.43 ns | 0.93 ns |
+| FW edge delay mismatch | 1.33 ns | 2.03 ns | 1.25 ns |
+| Power from VDDH / from VFB | 1.99 / 0.63 uW | 1.18 / 0.62 uW | 3.05 / 0.63 uW |
+| Largest electrode voltage while VDD is missing (bench `powerup`) | 0.0022 mV | 0.0030 mV | 0.0017 mV |
+
+The drivers bench runs three copies in one deck: in normal operation, with VFB at 0 V, and with VDD at 0 V.
+While EN is low and the phases run, the electrodes take a kick of 20 to 32 mV at each SNS edge, which no row
+covers. The rail bleed adds 0.2 to 0.33 uA from VDDH in power-down. With VDD missing, the charge amplifier draws
+12 to 24 uA from VCM into the unpowered VDD rail, through PMOS junctions whose wells sit on VDD.
 
 ## Channel simulation
 
-The whole channel has 622 transistors with the sequencer as gates (bias 23, phases 170, charge amplifier 62,
-lead 42, quantizer 30, drivers 41, sequencer cells and output buffer the rest), counted by the channel bench's
-device count over the netlists of this commit, against 260 in the plan.
+The channel deck runs the sequencer as its RTL through d_cosim (Icarus), each output through a dac_bridge with
+5 ns edges, 1 kOhm and 2 fF into a kit sg13g2_buf_1 on transistors, so that no bridge drives a block. ngspice
+runs one Icarus simulation a process, so the bench's progress count (a line every 20 clock periods) lives in
+the same compiled model as the sequencer (`benches/channel_logic.sv`). The wake benches run the sequencer's
+gates. Every top-level bench starts its supplies and references from zero, so its operating point is the
+unpowered one: with the auto-zeroing lead's floating plates the powered operating point of the whole channel
+did not converge (gmin and source stepping both failed).
 
-The channel runs with the sequencer as its synthesised sg13g2 netlist, not as RTL through d_cosim. With the
-XSPICE bridges ngspice lowers trtol to 1 and stopped with 'Timestep too small' at the bridge output when EN
-rose.
+Without the 250 transistors of the gate-level sequencer, the channel has 345 transistors (bias 23, phases 94,
+charge amplifier 62, lead 63, quantizer 30, drivers 46, buffers 18, at this commit).
 
-With a largest time step of 20 ns the whole channel stopped with 'Timestep too small' within 2 to 12 us of
-simulated time, and took about 10 Newton iterations per timepoint. The trouble node was VCM, VFB or VDD, the
-nodes that no source pins. Replacing the phase generator by ideal sources with 1 ns edges gave 3.5 iterations
-per timepoint and ran 30 us without a fault; the same sources with 0.1 ns edges failed within 2 us. Three
-phase generators (the first with starved ramps, a second with a charge-pump loop, the present one with RC
-delays) all failed with the 20 ns step, and the present one runs with a largest step of 2 ns (harness run of
-12 us at tt: 4.1 iterations per timepoint, 1550 timepoints per microsecond, 19 s of CPU per microsecond). The
-root cause was not found. The benches of the whole channel therefore use a 2 ns step.
+The whole channel still stops with 'Timestep too small' at the plan's 2 ns largest step, always at an event
+that the circuit makes: a sense-electrode edge at D_S after either clock edge, or the strobe. The ngspice step
+at the failure is 2.5e-21 s, so Newton does not converge even at a vanishing step. Scratch runs of about 25
+periods at tt, each from the same deck and blocks, tried these changes:
 
-At 19 s of CPU a period, a channel run of 380 periods takes two hours, and CI runs fifteen of them. The channel
-and mismatch benches therefore record 40 periods after 12 wake-up and 10 settling periods, with a Hann window,
-in CI and in `make sim`. That is short of the 300 measured periods that the density rows need, so those rows stay open
-(signoff/pending) until the channel is cheaper to simulate.
+| Change | Result |
+|---|---|
+| None, 2 ns, KLU | stopped at 16.0, 18.5, 22.0 and 32.0 us in four runs |
+| Largest step 1 ns | stopped at 21.8 us; one run with rshunt = 1e12 reached 24.7 us |
+| rshunt = 1e12 at 2 ns | stopped at 8.5 us |
+| Sparse in place of KLU | stopped at 19.0 and 20.5 us |
+| reltol 1e-3 | stopped at 14.0 us (740 timepoints and 8.3 iterations a period) |
+| xtrtol 20 (trtol for the XSPICE bridges) | one run reached 26.7 us at 977 timepoints a period, another stopped at 4.5 us |
+| Largest step 20 ns with rshunt | stopped at 4.5 us |
+| Sensor's internal states rescaled to pF and uS | stopped at 3.0 us |
+| Sensor's force through a 5 ns lag | stopped at 1.0 us and, at a 10 ns step, at 4.0 us |
+| Sensor's charge written as C dV/dt + V dC/dt | stopped at 3.5 us |
+| Sensor replaced by fixed capacitors | reached 26.7 us where the same deck with the sensor stopped at 18.5 us |
 
-## First channel figures
-
-The CI run of this commit ran one whole-channel case to its end: the first mismatch sample at tt, +1 g and
--1 g, 62 us each. Over the 40-cycle record after READY the densities read 0.730 and 0.189, but the bitstream
-came in runs of 9 to 20 equal bits, a limit cycle near 25 kHz where the loop study predicts one near the
-Nyquist rate. Either the loop had not settled in the 22 periods after READY, or the lead on transistors gives
-less phase lead than the study's; the lead's A, b and c must be measured inside the channel next. The supply
-drew 147 uA at 1.2 V in that run (176 uW) and VDDH nothing.
+Only the fixed sensor ran clean, once, so the cause is not found; the sensor's coupling is the next suspect.
+At 2 ns the runs took 1250 accepted timepoints and 3.6 Newton iterations a period with the first cut's lead,
+and 7.6 iterations with the auto-zeroing lead, about 15 to 20 s of CPU a period with the machine loaded. The
+channel bench runs each case at 2 ns with KLU and reruns a stopped case once at 1 ns, and says so; a case that
+stops again fails the bench, so the channel rows stand in `signoff/pending` with that reason.
