@@ -102,8 +102,9 @@ def total_cycles(args):
 def run_deck(path, label, cycles):
     """Run one deck, report its progress, and return its log and the CPU seconds of the ngspice process."""
     log = path.with_suffix(".log")
-    process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               cwd=path.parent, stdin=subprocess.DEVNULL)
+    # keep ngspice's output line-buffered, so that the progress lines arrive as they are printed
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(path)], stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, cwd=path.parent, stdin=subprocess.DEVNULL)
     kept, last = [], 0
     for line in process.stdout:
         text = line.decode(errors="replace")

@@ -2,8 +2,8 @@
 .subckt sequencer CLK EN OK BIAS_EN AMP_EN LOOP_EN READY VDD VSS
 
 * sample the clock at mid-rail, EN and OK with a third of VDD of hysteresis
-* With one threshold on EN and OK too, the ss_cold channel stopped 1.75 us in with 'Timestep too
-* small'. The clock keeps one threshold, since an unknown level between two would clock the flops twice.
+* OK from the bias is a slow edge, so EN and OK get a band. The clock keeps one threshold, since an
+* unknown level between two would clock the flops twice.
 asample [CLK] [clock_d] sequencer_sample
 .model sequencer_sample adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 acontrol [EN OK] [enable_d ok_d] sequencer_control
