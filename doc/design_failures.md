@@ -40,6 +40,25 @@ into the virtual ground. The damping capacitor now shares the switched plate of 
 **The lead gain fell to 4.2 at ss_cold.** NMOS switches passing 0.6 V with 1.08 V on the gate have about 2 MOhm.
 Every lead switch is a PMOS with its bulk at VDD.
 
+**b collapsed in place to 0.71 of its capacitor ratio.** Cb joined the floating held input when LD fell and
+shared its charge with Cin and Cs. Cin now stays on XP, Cb has its own plate, and the auto-zero clears XP, so
+b = Cb/(Cin + Cb) whatever the parasitics at XP (0.595 to 0.596 in the chain bench at every corner).
+
+**The auto-zeroing lead read A = 18.0 to 18.7 with a capacitor ratio of 20.** Its tracking loop crosses over
+near 2.4 MHz, since the feedback factor is about 0.034 and the quantizer's input loads the output with about
+200 fF. Doubling the amplifier's current moved the crossover to 3.6 MHz but left the auto-zero loop with 54
+degrees. The ratio is now 22 (9 + 13 units over one), which reads 19.7 to 20.5.
+
+**The auto-zero loop had 52 degrees of phase margin.** The resistance of a 0.3 um switch against the virtual
+ground added a pole. A 1 um switch gives 74 degrees at tt and 60.5 at ss_cold.
+
+**The strobe's kickback inflated the measured A by 17 to 20 %.** The chain bench read y at the strobe's
+midpoint. It now reads y as the strobe starts to rise.
+
+**The operating point with the lead's floating plates failed.** Bench sources that divided by v(vdd) became
+0/0 during source stepping, and the floating plates left nodes with no DC path. The block benches use {vdd}
+and a 1 TOhm shunt on every node, and the top-level benches start from unpowered supplies.
+
 **The quantizer did not decide at ss_cold with a -50 mV supply step.** The preamplifier output sat below the
 latch's input threshold. The preamplifier drop was lowered (8 uA tail, 85 kOhm loads, wider inputs).
 
@@ -112,6 +131,12 @@ sources with 1 ns edges gave 3.5 iterations per timepoint and no failure over 30
 delays) still failed with a 20 ns largest step. The cause was not found. The whole-channel benches run with a
 2 ns largest step, which passes, at about 19 s of CPU a period. VCM and VFB also get 10 nF of board decoupling
 behind their 1 kOhm in the benches.
+
+**The sequencer's d_cosim model stalled without an error.** Two Icarus co-simulations in one ngspice process
+(the sequencer and a progress counter) stop the second with 'This VVP simulation has already run', and a
+d_cosim whose compiled model is missing from the run folder sees no ports and leaves every output low. The
+progress counter now shares the sequencer's compiled model, and the channel bench copies it into each run
+folder.
 
 **The first drivers were too large to simulate.** With 116 transistors in the drivers and 112 in the phase
 generator, the whole channel took about 800 timepoints a period and 14 s of CPU a microsecond. The drivers were
