@@ -22,11 +22,39 @@ The mechanical resonator is the loop filter, so the density of the bitstream fol
 
 ## Results
 
-The figures below come from one `signoff run signoff/omegaxl.toml` on the schematic netlists with estimated
-wire loads (no block is drawn yet), run locally on a clean clone of this commit. The worst corner is named.
-Rows that are not met or not measured stand in `signoff/pending` with their reason.
+The figures below come from one `signoff run signoff/omegaxl.toml` (through `.ci/run` on a clean clone) on the
+schematic netlists with estimated wire loads (no block is drawn yet), at tt, ss_cold and ff_hot and with the
+rows' mismatch samples; the wake figures at ss_cold come from a `signoff sim` run of the same benches. The worst corner is named. Rows that are not met or not measured stand in `signoff/pending` with their
+reason.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench, corner |
+|---|---|---|---|
+| Density at +1 g minus density at -1 g | 0.47 to 0.53 | not measured: the channel run stops | channel |
+| Density shift under supply ripple | at most 0.02 | not measured, as above | channel |
+| Active power | at most 280 uW | not measured, as above | channel |
+| Quantizer overdrive | at most 1 mV | 0.026 mV (the search step) | quantizer, tt |
+| Quantizer overdrive with mismatch | at most 1 mV | 0.050 mV in 4 of 8 samples; the search does not start in the other 4 | quantizer, tt mismatch |
+| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0486 aF/rtHz; the ss_cold deck fails | noise, ff_hot |
+| Enable to ready | at most 10 us | 6.25 us at ss_cold; the tt and ff_hot runs stop | wake |
+| Bias error at ready | at most 2 % | 0.0002 % at ss_cold, as above | wake |
+| Common-mode error at ready | at most 10 mV | 3.38 mV at ss_cold, as above | wake |
+| Power-down current | at most 2 uA | 1.12 uA | powerdown, ff_hot |
+| Phase margin of every feedback loop | at least 60 deg | 60.5 deg | loopgain, ss_cold |
+| Bias start-up | at most 10 us | 1.64 us | startup, ss_cold |
+| Common-mode error from preset CMFB states (review R6) | at most 10 mV | not measured: the run from the second start state stops before READY | wake_states |
+| Reset residue at the first sample (review R3) | at most 1 % | 1.48 %, not met | residue, ss_cold |
+| Mass tie leakage (review R5) | at most 20 pA | not measured: the channel run stops | channel, ff_hot |
+| Largest voltage on a high-voltage device (review R9) | at most 3.3 V | 3.17 V | drivers, ff_hot |
+| Electrodes while VDD is missing (review R10) | at most 10 mV | 0.0030 mV | powerup, ss_cold |
+| Lead gain A, in place | 18 to 22 | 19.71 | chain, ss_cold |
+| Lead zero b, in place | 0.58 to 0.62 | 0.5946 | chain, ss_cold |
+| Lead offset at YP - YN | within 10 mV | -7.90 mV | chain, tt mismatch |
+| CDS gain | at least 0.6 | 0.540, not met | chain, ss_cold |
+| Reset opening to first sample | at least 4.6 tau | 3.74 tau, not met | chain, ss_cold |
+| Sense step to second sample | at least 4 tau | 5.88 tau | chain, ss_cold |
+| Smallest phase ordering margin | at least 2 ns | 3.37 ns | phases, ff_hot |
+| Slowest electrode settling to 1 % | at most 10 ns | 9.75 ns | drivers, ss_cold |
+| Force switches' break-before-make gap | at least 0.5 ns | 0.93 ns | drivers, ff_hot |
 
 The whole channel does not yet reach the end of its record: ngspice stops with 'Timestep too small' at a
 circuit-made edge within the first tens of periods, at the 2 ns step and at the 1 ns rerun alike. The design
