@@ -154,8 +154,9 @@ gates. Every top-level bench starts its supplies and references from zero, so it
 unpowered one: with the auto-zeroing lead's floating plates the powered operating point of the whole channel
 did not converge (gmin and source stepping both failed).
 
-Without the 250 transistors of the gate-level sequencer, the channel has 345 transistors (bias 23, phases 94,
-charge amplifier 62, lead 63, quantizer 30, drivers 46, buffers 18, at this commit).
+Without the 250 transistors of the gate-level sequencer, the channel has 341 transistors (bias 23, phases 94,
+charge amplifier 62, lead 66, quantizer 30, drivers 46, output and sequencer buffers 20), counted with the
+channel bench's device count over this commit's netlists.
 
 The whole channel still stops with 'Timestep too small' at the plan's 2 ns largest step, always at an event
 that the circuit makes: a sense-electrode edge at D_S after either clock edge, or the strobe. The ngspice step
@@ -181,3 +182,11 @@ At 2 ns the runs took 1250 accepted timepoints and 3.6 Newton iterations a perio
 and 7.6 iterations with the auto-zeroing lead, about 15 to 20 s of CPU a period with the machine loaded. The
 channel bench runs each case at 2 ns with KLU and reruns a stopped case once at 1 ns, and says so; a case that
 stops again fails the bench, so the channel rows stand in `signoff/pending` with that reason.
+
+## Continuous integration
+
+`.ci/run` on a clean clone of this work, with an empty HOME and the shared folder beside it, took 66 minutes
+45 seconds of wall time on 8 cores (414 CPU-minutes). The channel and mismatch benches end at their 30-minute
+bound or at a stall, the wake benches take up to about 25 minutes at ss_cold, and the chain bench's eleven runs
+come last. That run ended SIGNOFF FAIL because the wake run from preset CMFB states was missing from
+`signoff/pending`; the row was added afterwards, and every other failing row of that run was already listed.
