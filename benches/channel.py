@@ -75,7 +75,6 @@ def brownian_line(seed):
 
 
 def write_deck(folder, name, accel, ripple, args, header, netlist, step_ns):
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
     supply = f"pwl(0 0 {RAMP:g} {{vdd}})"
     if ripple:
         # start the ripple once the channel is awake, before the settling cycles
@@ -84,9 +83,9 @@ def write_deck(folder, name, accel, ripple, args, header, netlist, step_ns):
                    (start + 303e-9, -1), (start + 305e-9, 1)]
         points = " ".join(f"{time:.6g} {{vdd + {0.025 * level:g}}}" for time, level in corners)
         supply = f"pwl(0 0 {points}) r={start + 2e-9:.6g}"
-    stop = ENABLE_AT + total_cycles(args) * PERIOD + 0.2e-6
+    stop = stop_time(args)
     text = DECK.format(name=name, header=header, netlist=netlist, kit_cells=KIT_CELLS, root=ROOT, folder=folder,
-                       vdd=vdd, supply=supply, clock_delay="0.25u", enable=f"{ENABLE_AT:g}", accel=accel,
+                       supply=supply, clock_delay="0.25u", enable=f"{ENABLE_AT:g}", accel=accel,
                        brownian=brownian_line(args.brownian_seed), stop=f"{stop:g}", step=f"{step_ns:g}n",
                        record=RECORD, tie=TIE, ramp=f"{RAMP:g}",
                        measure_from=f"{ENABLE_AT + (args.wake + args.settle) * PERIOD:g}")
@@ -97,6 +96,10 @@ def write_deck(folder, name, accel, ripple, args, header, netlist, step_ns):
 
 def total_cycles(args):
     return args.wake + args.settle + args.cycles
+
+
+def stop_time(args):
+    return ENABLE_AT + total_cycles(args) * PERIOD + 0.2e-6
 
 
 def run_deck(path, label, cycles):
@@ -243,7 +246,7 @@ def main(argv=None):
                              ROOT / "build/sequencer.spice", Path(os.path.expandvars(KIT_CELLS))], "omegaxl")
     sequencer = count_devices([ROOT / "build/sequencer.spice", Path(os.path.expandvars(KIT_CELLS))], "sequencer")
     cost = results["plus"]
-    total = total_cycles(args) + (ENABLE_AT + 0.2e-6) / PERIOD
+    total = stop_time(args) / PERIOD
     print(f"transistors = {devices - sequencer}")
     print(f"timepoints_per_cycle = {cost['timepoints'] / total:.1f}")
     print(f"newton_per_timepoint = {cost['iterations'] / cost['timepoints']:.3f}")
