@@ -22,6 +22,9 @@ PERIOD = 1e-6
 ENABLE_AT = 0.5e-6
 RAMP = 200e-9
 VFB_VOLTS = 2.635
+# step, charge tolerance and truncation-error tolerance of the first run and of its one rerun
+FIRST = {"step_ns": 2.0, "chgtol": 1e-15, "trtol": 7}
+RERUN = {"step_ns": 1.0, "chgtol": 1e-16, "trtol": 2}
 PROGRESS = re.compile(r"progress: period (\d+)")
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TIE = "@n.xbench.xdut.xamp.xtie.xmta.nsg13_lv_nmos[ide]"
@@ -36,7 +39,7 @@ DECK = """\
 .include "{root}/cells/omegaxl.spice"
 .include "{root}/benches/sequencer_cosim.spice"
 .include "{root}/benches/top_bench.spice"
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-4 method=gear klu chgtol={chgtol:g}
 
 * supplies from zero, clock, enable and input
 vsupply vdd_source 0 {supply}
@@ -50,7 +53,7 @@ xbench vdd_source vddh_source clk_source en_source acc fn dout ready top_bench
 .tran {step} {stop} 0 {step}
 .save {record} i(vsupply) i(vhigh) i(v.xbench.vfb_source) {tie}
 .control
-set xtrtol=7
+set xtrtol={trtol:g}
 set wr_singlescale
 set wr_vecnames
 run
@@ -74,7 +77,7 @@ def brownian_line(seed):
     return f"vfn fn 0 trrandom(2 {step:g} 0 {sigma:.6g} 0)"
 
 
-def write_deck(folder, name, accel, ripple, args, header, netlist, step_ns):
+def write_deck(folder, name, accel, ripple, args, header, netlist, settings):
     supply = f"pwl(0 0 {RAMP:g} {{vdd}})"
     if ripple:
         # start the ripple once the channel is awake, before the settling cycles
@@ -86,7 +89,8 @@ def write_deck(folder, name, accel, ripple, args, header, netlist, step_ns):
     stop = stop_time(args)
     text = DECK.format(name=name, header=header, netlist=netlist, kit_cells=KIT_CELLS, root=ROOT, folder=folder,
                        supply=supply, clock_delay="0.25u", enable=f"{ENABLE_AT:g}", accel=accel,
-                       brownian=brownian_line(args.brownian_seed), stop=f"{stop:g}", step=f"{step_ns:g}n",
+                       brownian=brownian_line(args.brownian_seed), stop=f"{stop:g}", step=f"{settings['step_ns']:g}n",
+                       chgtol=settings["chgtol"], trtol=settings["trtol"],
                        record=RECORD, tie=TIE, ramp=f"{RAMP:g}",
                        measure_from=f"{ENABLE_AT + (args.wake + args.settle) * PERIOD:g}")
     path = folder / f"{name}.sp"
@@ -128,20 +132,20 @@ def run_deck(path, label, cycles):
 
 
 def run_with_rerun(folder, name, accel, ripple, args, header, netlist):
-    """Run one case at the bench's step, and once more at 1 ns if that run stops."""
+    """Run one case, and once more at a 1 ns largest step and tighter truncation-error control if it stops."""
     cycles = total_cycles(args)
-    deck = write_deck(folder, name, accel, ripple, args, header, netlist, args.step_ns)
+    first = dict(FIRST, step_ns=args.step_ns)
+    deck = write_deck(folder, name, accel, ripple, args, header, netlist, first)
     try:
         text, cpu = run_deck(deck, name, cycles)
-        return text, cpu, args.step_ns
+        return text, cpu, False
     except RuntimeError as error:
-        if args.step_ns <= 1.0:
-            raise
-        print(f"channel: {name} stopped ({error}); rerunning it once at a 1 ns largest step", flush=True)
+        print(f"channel: {name} stopped ({error}); rerunning it once at a {RERUN['step_ns']:g} ns largest step, "
+              f"chgtol {RERUN['chgtol']:g} and trtol {RERUN['trtol']:g}", flush=True)
     shutil.copy(deck.with_suffix(".log"), deck.with_name(f"{name}_first.log"))
-    deck = write_deck(folder, name, accel, ripple, args, header, netlist, 1.0)
-    text, cpu = run_deck(deck, f"{name} at 1 ns", cycles)
-    return text, cpu, 1.0
+    deck = write_deck(folder, name, accel, ripple, args, header, netlist, RERUN)
+    text, cpu = run_deck(deck, f"{name} rerun", cycles)
+    return text, cpu, True
 
 
 def log_value(text, name):
@@ -185,7 +189,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=100, help="cycles in the record")
     parser.add_argument("--band-mv", type=float, default=1.0, help="overdrive band of the quantizer")
     parser.add_argument("--brownian-seed", type=int, default=None)
-    parser.add_argument("--step-ns", type=float, default=2.0, help="largest time step")
+    parser.add_argument("--step-ns", type=float, default=FIRST["step_ns"], help="largest time step of the first run")
     args = parser.parse_args(argv)
     if min(args.wake, args.settle) < 0 or args.cycles < 8 or args.step_ns <= 0:
         parser.error("wake and settle must not be negative, the record needs 8 cycles, and the step must be positive")
@@ -216,17 +220,17 @@ def main(argv=None):
             return 1
 
     results = {}
-    for name, (text, cpu, step) in done.items():
+    for name, (text, cpu, rerun) in done.items():
         try:
             results[name] = analyse(folder, name, text, args)
         except RuntimeError as error:
             print(f"channel: {error}", file=sys.stderr)
             return 1
         one = results[name]
-        one["cpu_s"], one["step_ns"] = cpu, step
+        one["cpu_s"], one["rerun"] = cpu, rerun
         print(f"channel: {name} density {one['density']:.4f}, ready at {one['ready_us']:.2f} us, "
               f"limit cycle {one['limit_cycle_mv']:.2f} mV rms, {100 * one['inside_band']:.1f} % of decisions inside "
-              f"{args.band_mv:g} mV, {one['power_uw']:.1f} uW, {cpu:.0f} s of CPU at a {step:g} ns largest step",
+              f"{args.band_mv:g} mV, {one['power_uw']:.1f} uW, {cpu:.0f} s of CPU{' in its rerun' if rerun else ''}",
               flush=True)
 
     plus, minus = results["plus"]["density"], results["minus"]["density"]
@@ -239,7 +243,7 @@ def main(argv=None):
     print(f"limit_cycle_mv = {results['plus']['limit_cycle_mv']:.4f}")
     print(f"inside_band = {results['plus']['inside_band']:.4f}")
     print(f"mass_leak_pa = {max(one['mass_leak_pa'] for one in results.values()):.6g}")
-    print(f"reruns = {sum(one['step_ns'] != args.step_ns for one in results.values())}")
+    print(f"reruns = {sum(one['rerun'] for one in results.values())}")
 
     # report the cost of the plus run
     devices = count_devices([Path(netlist), ROOT / "cells/core.spice", ROOT / "cells/omegaxl.spice",

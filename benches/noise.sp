@@ -1,9 +1,12 @@
-* omegaxl charge amplifier noise in the sense configuration
+* omegaxl front-end and core noise
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/chargeamp.spice
+.include ../cells/lead.spice
+.include ../cells/quantizer.spice
+.include ../cells/core.spice
 .param vdd=1.2 vddh=3.3
 .options reltol=1e-4 method=gear
 
@@ -23,7 +26,12 @@ vs1n s1_n 0 {vdd}
 vs2 s2 0 {vdd}
 vs2n s2_n 0 0
 
-* amplifier, feedback, CMFB and CDS as the block wires them
+* lead phases: FW low tracks, FW high auto-zeroes; the strobe stays low, so the preamplifier runs
+vtrack track_fw 0 0
+vzero zero_fw 0 {vdd}
+vstb stb 0 0
+
+* charge amplifier, feedback, CMFB and CDS as the block wires them
 xota vdd 0 vdd en_n iamp mass dummy outn outp cmc vbn chargeamp_ota
 xcmfb vdd 0 en_n vcm vbn rst rst_n outp outn cmc chargeamp_cmfb
 xfb vdd 0 rst rst_n mass dummy outn outp chargeamp_feedback
@@ -46,24 +54,104 @@ csense sensor electrode 224.6f
 rswitch electrode 0 1.1k
 cforce sensor 0 20.3f
 
-* DC paths that the switched network sets by charge, open above a fraction of a hertz
-lfm outn mass 1e15
-lfd outp dummy 1e15
-ecm cmc_held 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn)'
-lcm cmc_held cmc 1e15
-
 * charge input for the gain
 iin 0 mass dc 0 ac 1
 
+* core tracking, wired as the lead and core cells wire it, with a source in series with each
+* amplifier input for the noise gain; its CDS capacitors are driven from a quiet source in place
+* of the amplifier outputs
+vdrivep drivep vcm dc 0 ac 0.5
+vdriven driven vcm dc 0 ac 0.5 180
+ild_track ild_track 0 2u
+iq_track iq_track 0 2u
+xcds_track vdd 0 vcm s1 s1_n s2 s2_n drivep driven xp_track xn_track chargeamp_cds
+xwxp_track xp_track 0 cparasitic c=8f
+xwxn_track xn_track 0 cparasitic c=8f
+xphase_track vdd 0 vdd track_fw trackn_track zeron_track zerolaten_track lead_phases
+xamp_track vdd 0 vdd vcm ild_track gatep_track gaten_track yp_track yn_track yp_track yn_track lead_amplifier
+vgatep_track gatep_track vgp_track dc 0 ac 0
+vgaten_track gaten_track vgn_track dc 0 ac 0
+xnet_track vdd 0 vcm xp_track xn_track vgp_track vgn_track yp_track yn_track trackn_track zeron_track zerolaten_track lead_network
+xquant_track vdd 0 vdd iq_track yp_track yn_track stb d_track dn_track quantizer
+xwyp_track yp_track 0 cparasitic c=5f
+xwyn_track yn_track 0 cparasitic c=5f
+
+* core auto-zeroing: XP and XN are cleared to VCM and the CDS switches are open
+ild_zero ild_zero 0 2u
+iq_zero iq_zero 0 2u
+xwxp_zero xp_zero 0 cparasitic c=8f
+xwxn_zero xn_zero 0 cparasitic c=8f
+xcore_zero vdd 0 vdd vcm ild_zero iq_zero xp_zero xn_zero zero_fw stb yp_zero yn_zero d_zero dn_zero core
+
+* quantizer alone, its input held at VCM
+iq_preamp iq_preamp 0 2u
+vpreamp yp_preamp yn_preamp dc 0 ac 1
+vpreamp_cm yn_preamp vcm 0
+xwyp_preamp yp_preamp 0 cparasitic c=5f
+xwyn_preamp yn_preamp 0 cparasitic c=5f
+xquant_preamp vdd 0 vdd iq_preamp yp_preamp yn_preamp stb d_preamp dn_preamp quantizer
+
+* DC paths for nodes that the switched network sets by charge, open above a fraction of a hertz
+* Each path is a gyrator, two 100 uS VCCS around a 1e7 F state capacitor: 1e15 H above DC and
+* 10 kOhm at DC, with no noise of its own. Plain 1e15 H inductors made the AC solution lose
+* several digits below 1 MHz. The CDS outputs float in the sense phase and take their DC level
+* from the lead, which clears them to VCM in every force half.
+.subckt dc_path a b
+gsense 0 state a b 100u
+cstate state 0 1e7
+gleak state 0 state 0 100u
+gfeed a b state 0 100u
+.ends dc_path
+xfm outn mass dc_path
+xfd outp dummy dc_path
+ecm cmc_held 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn)'
+xcm cmc_held cmc dc_path
+xxp xp vcm dc_path
+xxn xn vcm dc_path
+xxp_track xp_track vcm dc_path
+xxn_track xn_track vcm dc_path
+xgp_track vgp_track yn_track dc_path
+xgn_track vgn_track yp_track dc_path
+xhp_zero xcore_zero.xlead.xnet.holdp xp_zero dc_path
+xhn_zero xcore_zero.xlead.xnet.holdn xn_zero dc_path
+
 .control
-* charge gain at 10 kHz, in V per C
+set num_threads=1
+
+* charge gain at 10 kHz in V per C, the lead's tracking gain and the preamplifier's gain
 ac lin 1 10k 10k
 let charge_gain = abs(v(xp)-v(xn)) * 2 * pi * 10e3
-print charge_gain
+let lead_gain = abs(v(yp_track)-v(yn_track)) / abs(v(xp_track)-v(xn_track))
+let preamp_gain = abs(v(xquant_preamp.an)-v(xquant_preamp.ap))
+print charge_gain lead_gain preamp_gain
 
-* output noise at XP - XN
+* lead noise gain from its amplifier's input, and the share of it that reaches XP
+alter vdrivep acmag=0
+alter vdriven acmag=0
+alter vgatep_track acmag=0.5
+alter vgaten_track acmag=0.5
+alter vgaten_track acphase=180
+ac lin 1 10k 10k
+let noise_gain = abs(v(yp_track)-v(yn_track))
+let input_share = abs(v(xp_track)-v(xn_track))
+print noise_gain input_share
+
+* output noise of the charge amplifier at XP - XN
 noise v(xp,xn) iin dec 20 1 3g
-setplot noise1
+setplot previous
 wrdata noise_spectrum.dat onoise_spectrum
+
+* lead noise at YP - YN while tracking, and at its virtual ground while auto-zeroing
+noise v(yp_track,yn_track) vdrivep dec 20 1 3g
+setplot previous
+wrdata noise_track.dat onoise_spectrum
+noise v(xcore_zero.xlead.vgp,xcore_zero.xlead.vgn) vdrivep dec 20 1 3g
+setplot previous
+wrdata noise_zero.dat onoise_spectrum
+
+* preamplifier output noise
+noise v(xquant_preamp.an,xquant_preamp.ap) vpreamp dec 20 1 3g
+setplot previous
+wrdata noise_preamp.dat onoise_spectrum
 .endc
 .end

@@ -43,6 +43,31 @@ def folded(frequency, density, rate, band, delay=None):
     return total
 
 
+def sampled_once(frequency, density, rate, band, delay):
+    """One-sided PSD of single samples of this noise, with its part slower than delay left out.
+
+    The slow part cancels against a sample taken delay earlier, which another term counts, so only
+    the white variance of one sample remains: half the CDS-weighted fold.
+    """
+    return folded(frequency, density, rate, band, delay=delay) / 2
+
+
+def autozero_weights(noise_gain, lead_gain, input_share, zero):
+    """Weights of the noise samples that an auto-zeroed lead holds at the strobe.
+
+    noise_gain: lead output per amplifier input while tracking; lead_gain: output per XP; input_share:
+    XP per amplifier input; zero: the lead's zero b. Returns the output per virtual-ground voltage
+    stored when the auto-zero opens, and the share of the last strobe's output noise that Cb's
+    floating plate carries into this one.
+    """
+    if not (noise_gain > 0 and lead_gain > 0 and 0 <= input_share < 1 and 0 < zero < 1):
+        raise ValueError("the lead's gains are positive, its input share and zero lie between 0 and 1")
+    carried = zero * lead_gain * (1 - input_share)
+    if carried >= noise_gain:
+        raise ValueError("the carried charge exceeds the noise gain, so the lead's gains are inconsistent")
+    return noise_gain - carried, carried / noise_gain
+
+
 def white_equivalent(variance, rate):
     """One-sided PSD of a sampled white sequence whose samples have this variance."""
     if variance < 0 or rate <= 0:

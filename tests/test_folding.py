@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-from folding import band_rms_density, cds_weight, folded, integrated, white_equivalent  # noqa: E402
+from folding import (autozero_weights, band_rms_density, cds_weight, folded, integrated,  # noqa: E402
+                     sampled_once, white_equivalent)
 
 RATE = 1e6
 BAND = np.linspace(10, 1000, 100)
@@ -67,3 +68,31 @@ def test_garbled_spectra_fail():
         folded(frequency, np.where(frequency > 1e3, np.nan, density), RATE, BAND)
     with pytest.raises(ValueError):
         folded(frequency, density, RATE, np.array([10.0, 6e5]))
+
+
+def test_single_samples_keep_white_noise_and_drop_flicker():
+    print("one sample of white noise to 10 MHz at 1 MHz: 20 images, half of CDS")
+    frequency, density = white(1e-16, 1e7)
+    assert sampled_once(frequency, density, RATE, BAND, 480e-9) == pytest.approx(np.full(100, 20 * 1e-16), rel=0.03)
+    frequency = np.logspace(0, 3, 301)
+    flicker = 1e-12 / frequency
+    assert np.all(sampled_once(frequency, flicker, RATE, BAND, 480e-9) < 1e-4 * folded(frequency, flicker, RATE, BAND))
+
+
+def test_autozero_weights_of_ideal_capacitors():
+    print("Cin 9, Cb 13, CF 1, no parasitics: the stored sample counts (Cin + CF) / CF")
+    stored, carried = autozero_weights(23.0, 22.0, 0.0, 13 / 22)
+    assert stored == pytest.approx(10.0)
+    assert carried == pytest.approx(13 / 23)
+    print("the same lead behind 66 units of CDS capacitor: a quarter of the virtual ground reaches XP")
+    stored, carried = autozero_weights(17.5, 22.0, 0.25, 13 / 22)
+    assert stored == pytest.approx(7.75)
+    assert carried == pytest.approx(9.75 / 17.5)
+
+
+def test_inconsistent_lead_gains_fail():
+    for arguments in [(0.0, 22.0, 0.25, 0.6), (17.5, -22.0, 0.25, 0.6), (17.5, 22.0, 1.0, 0.6),
+                      (17.5, 22.0, 0.25, 0.0), (17.5, 22.0, 0.25, 1.2), (5.0, 22.0, 0.0, 0.6),
+                      (float("nan"), 22.0, 0.25, 0.6)]:
+        with pytest.raises(ValueError):
+            autozero_weights(*arguments)

@@ -24,17 +24,17 @@ The mechanical resonator is the loop filter, so the density of the bitstream fol
 
 The figures below come from one `signoff run signoff/omegaxl.toml` (through `.ci/run` on a clean clone) on the
 schematic netlists with estimated wire loads (no block is drawn yet), at tt, ss_cold and ff_hot and with the
-rows' mismatch samples; the wake figures at ss_cold come from a `signoff sim` run of the same benches. The worst corner is named. Rows that are not met or not measured stand in `signoff/pending` with their
+rows' mismatch samples; the wake figures at ss_cold and the noise figure come from `signoff sim` runs of the same benches. The worst corner is named. Rows that are not met or not measured stand in `signoff/pending` with their
 reason.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| Density at +1 g minus density at -1 g | 0.47 to 0.53 | not measured: the channel run stops | channel |
+| Density at +1 g minus density at -1 g | 0.47 to 0.53 | not measured: the channel run stops or outlasts its bound | channel |
 | Density shift under supply ripple | at most 0.02 | not measured, as above | channel |
 | Active power | at most 280 uW | not measured, as above | channel |
 | Quantizer overdrive | at most 1 mV | 0.026 mV (the search step) | quantizer, tt |
 | Quantizer overdrive with mismatch | at most 1 mV | 0.050 mV in 4 of 8 samples; the search does not start in the other 4 | quantizer, tt mismatch |
-| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0486 aF/rtHz; the ss_cold deck fails | noise, ff_hot |
+| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0491 aF/rtHz, with the lead's own noise | noise, ff_hot |
 | Enable to ready | at most 10 us | 6.25 us at ss_cold; the tt and ff_hot runs stop | wake |
 | Bias error at ready | at most 2 % | 0.0002 % at ss_cold, as above | wake |
 | Common-mode error at ready | at most 10 mV | 3.38 mV at ss_cold, as above | wake |
@@ -56,10 +56,11 @@ reason.
 | Slowest electrode settling to 1 % | at most 10 ns | 9.75 ns | drivers, ss_cold |
 | Force switches' break-before-make gap | at least 0.5 ns | 0.93 ns | drivers, ff_hot |
 
-The whole channel does not yet reach the end of its record: ngspice stops with 'Timestep too small' at a
-circuit-made edge within the first tens of periods, at the 2 ns step and at the 1 ns rerun alike. The design
-notes (Channel simulation) list what was tried. Until that is solved, the density rows, the ripple shift, the
-active power, the mass leak and the channel's cost row are not measured.
+The whole channel does not yet reach the end of its record in CI. ngspice still stops with 'Timestep too
+small' at phase-generator edges in some cases, and a run that does not stop takes 15 to 20 s of CPU a period,
+about an hour for the 180 periods against the channel bench's 30-minute bound. The design notes (Channel
+simulation) give the runs. Until that is solved, the density rows, the ripple shift, the active power, the mass
+leak and the channel's cost row are not measured.
 
 ## Use
 

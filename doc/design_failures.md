@@ -128,7 +128,7 @@ failed to converge. The channel runs the synthesised gate netlist of the sequenc
 iterations per timepoint.** Replacing the drivers by a stub did not help. Replacing the phase generator by ideal
 sources with 1 ns edges gave 3.5 iterations per timepoint and no failure over 30 us, while the same sources with
 0.1 ns edges failed within 2 us. Two rewrites of the phase generator (a charge-pump delay loop, then matched RC
-delays) still failed with a 20 ns largest step. The cause was not found. The whole-channel benches run with a
+delays) still failed with a 20 ns largest step. The cause is in the entry on phase-generator edges below. The whole-channel benches run with a
 2 ns largest step, which passes, at about 19 s of CPU a period. VCM and VFB also get 10 nF of board decoupling
 behind their 1 kOhm in the benches.
 
@@ -142,6 +142,18 @@ folder.
 generator, the whole channel took about 800 timepoints a period and 14 s of CPU a microsecond. The drivers were
 rewritten with 41 transistors and one level shifter per force electrode and one for the sense pair. The phase
 generator grew to 170 transistors in its RC rewrite, so its size is still open.
+
+**The channel transient stopped at phase-generator edges.** Every stop that was traced with all node voltages
+saved had the step at its 2 ns limit, or near it, while a comparator output in the phase generator crept
+through the input range of the gate after it, at 5 to 100 mV/ns: the D_S comparator into the foot of the
+ratioed sense-phase latch, or the first-sample comparator into the S1 gate. The step that spanned the switching
+did not converge, and no shorter step converged after it. With ngspice's default charge tolerance (chgtol
+1e-14 C) the truncation-error control does not act on femtofarad nodes, so nothing shortened the step ahead of
+these edges. The channel bench now runs with chgtol 1e-15 C and reruns a stopped case with chgtol 1e-16 C and
+trtol 2. Two inverters that squared up the D_S comparator's edge moved the stops to the first-sample edge and
+cut the phases bench's smallest ordering margin from 3.4 ns to 0.8 ns (and that bench then stopped at
+ff_hot), so they were taken out again. This failure is open. The runs are in the design notes (Channel
+simulation).
 
 **The bias-driven delays spread from 183 to 388 ns over the corners.** D_S was C VDD / I with a PTAT current.
 The delays are now set by a resistor and a capacitor, and D_S is taken from two matched rising-edge delays.

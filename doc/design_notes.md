@@ -144,6 +144,31 @@ While EN is low and the phases run, the electrodes take a kick of 20 to 32 mV at
 covers. The rail bleed adds 0.2 to 0.33 uA from VDDH in power-down. With VDD missing, the charge amplifier draws
 12 to 24 uA from VCM into the unpowered VDD rail, through PMOS junctions whose wells sit on VDD.
 
+## Noise
+
+The noise bench is an estimate from .noise, folded by CDS, the lead's auto-zero and sampling, since ngspice
+has no periodic noise analysis and its devices are silent in transient. One deck holds the charge amplifier in
+its sense configuration, the core tracking through its own CDS capacitors, the core auto-zeroing and the
+quantizer alone. The lead's noise is referred back to XP through the lead's in-band gain A(1 - b)/(1 - c), with
+the measured A and the rows' b = 0.6 and c = 0, and from XP to the mass through the measured charge gain. The
+noise stored on the virtual ground when the auto-zero opens is most of the lead's share. Nodes that the
+switched network sets by charge get a noiseless DC path (a gyrator of two transconductors around a large
+capacitor), which is open above a fraction of a hertz.
+
+`signoff sim signoff/omegaxl.toml noise --corner X` gave, in aF/rtHz from 10 Hz to 1 kHz:
+
+| Source | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Charge amplifier | 0.0441 | 0.0348 | 0.0486 |
+| Lead, own noise | 0.0071 | 0.0079 | 0.0072 |
+| Clamp kT/C | 0.0018 | 0.0018 | 0.0018 |
+| Reset residue | 0.0011 | 0.0013 | 0.0012 |
+| Quantizer preamplifier | 0.0003 | 0.0003 | 0.0003 |
+| Total | 0.0447 | 0.0358 | 0.0491 |
+
+The charge amplifier carries 95 to 98 % of the noise power, against its budget line of 0.025, so the row holds
+at ff_hot by only 2 %. The lead's 0.007 is above its budget line of 0.005.
+
 ## Channel simulation
 
 The channel deck runs the sequencer as its RTL through d_cosim (Icarus), each output through a dac_bridge with
@@ -158,35 +183,56 @@ Without the 250 transistors of the gate-level sequencer, the channel has 341 tra
 charge amplifier 62, lead 66, quantizer 30, drivers 46, output and sequencer buffers 20), counted with the
 channel bench's device count over this commit's netlists.
 
-The whole channel still stops with 'Timestep too small' at the plan's 2 ns largest step, always at an event
-that the circuit makes: a sense-electrode edge at D_S after either clock edge, or the strobe. The ngspice step
-at the failure is 2.5e-21 s, so Newton does not converge even at a vanishing step. Scratch runs of about 25
-periods at tt, each from the same deck and blocks, tried these changes:
+The whole channel still stops with 'Timestep too small' at the plan's 2 ns largest step, always at an edge
+that the circuit makes. Saving every node over the last 150 ns before a stop showed the same picture each
+time: the step sat at or near its 2 ns limit while a comparator output in the phase generator crept through
+the input range of the gate after it, at 5 to 100 mV/ns. It was the D_S comparator feeding the foot of the
+ratioed sense-phase latch, or the first-sample comparator feeding the S1 gate. The step that spanned the
+switching did not converge, and no shorter step converged after it. ngspice judges the truncation error of a
+charge against max(|q|, chgtol), and with the default chgtol of 1e-14 C the control never acts on a node of a
+few femtofarads, so nothing shortens the step ahead of these edges. A likely reason why no shorter step
+recovers is that ngspice's interface to compiled Verilog-A models (all the kit's transistors and resistors)
+starts each retry from the last Newton iterate (read in its source, not tested here).
 
-| Change | Result |
-|---|---|
-| None, 2 ns, KLU | stopped at 16.0, 18.5, 22.0 and 32.0 us in four runs |
-| Largest step 1 ns | stopped at 21.8 us; one run with rshunt = 1e12 reached 24.7 us |
-| rshunt = 1e12 at 2 ns | stopped at 8.5 us |
-| Sparse in place of KLU | stopped at 19.0 and 20.5 us |
-| reltol 1e-3 | stopped at 14.0 us (740 timepoints and 8.3 iterations a period) |
-| xtrtol 20 (trtol for the XSPICE bridges) | one run reached 26.7 us at 977 timepoints a period, another stopped at 4.5 us |
-| Largest step 20 ns with rshunt | stopped at 4.5 us |
-| Sensor's internal states rescaled to pF and uS | stopped at 3.0 us |
-| Sensor's force through a 5 ns lag | stopped at 1.0 us and, at a 10 ns step, at 4.0 us |
-| Sensor's charge written as C dV/dt + V dC/dt | stopped at 3.5 us |
-| Sensor replaced by fixed capacitors | reached 26.7 us where the same deck with the sensor stopped at 18.5 us |
+Scratch runs of the tt channel (60 us at +1 g unless named, 2 ns largest step, KLU) and of the wake deck gave:
 
-Only the fixed sensor ran clean, once, so the cause is not found; the sensor's coupling is the next suspect.
-At 2 ns the runs took 1250 accepted timepoints and 3.6 Newton iterations a period with the first cut's lead,
-and 7.6 iterations with the auto-zeroing lead, about 15 to 20 s of CPU a period with the machine loaded. The
-channel bench runs each case at 2 ns with KLU and reruns a stopped case once at 1 ns, and says so; a case that
-stops again fails the bench, so the channel rows stand in `signoff/pending` with that reason.
+| Deck | Change | Result |
+|---|---|---|
+| channel | none (trtol 7, chgtol 1e-14) | stopped at 16.03 us, D_S edge, every time |
+| channel | sequencer outputs from sources, no XSPICE | stopped at 29.5 us |
+| channel | clock bridge with a third of VDD of hysteresis | stopped at 43.5 us |
+| channel | itl4 100 | stopped at 16.03 us, and at 4.53 us at a 1 ns step |
+| channel | trtol 2 | reached 60.5 us, 1373 accepted timepoints and 3.4 Newton iterations a period |
+| channel, -1 g | trtol 2 | stopped at 2.525 us, at 2 ns and at 1 ns alike |
+| channel | trtol 3 | stopped at 43.5 us |
+| channel | trtol 3, 10 ns largest step | stopped at 18.5 us |
+| channel | trtol 2, 5 ns and 10 ns largest step | passed 40 and 60 us (ended there) |
+| channel | chgtol 1e-15 | passed 40 us (ended there) |
+| channel | D_S comparator squared up by two inverters | stopped at 29.0 us; at -1 g at 40.0 us |
+| channel, three cases | D_S comparator squared up, chgtol 1e-15 | +1 g and -1 g passed 40 periods; the ripple case stopped after 20 |
+| wake, tt | none | stopped at 3.763 us, at the strobe with YP = YN |
+| wake, tt | trtol 1, or chgtol 1e-16, or KLU | passed 4.5 us, at 1.5 to 2 times the timepoints |
+| wake, tt | D_S comparator squared up, chgtol 1e-15 | stopped at 7.017 us, first-sample edge |
+| wake, ff_hot | none | stopped at 6.977 us, D_S edge |
+| wake, ff_hot | trtol 1, or the D_S comparator squared up | passed 8 us |
+| wake, ff_hot | D_S comparator squared up, chgtol 1e-15 | reached its end, ready at 6.25 us |
+
+Earlier runs changed rshunt, the solver (Sparse against KLU), reltol, the sensor's scaling, its charge form
+and a 5 ns lag on its force, and each only moved the stops; a sensor of fixed capacitors ran 26.7 us once.
+Each change moves the stops, and none removes them from every case. Squaring up the D_S comparator also cut
+the phases bench's smallest ordering margin from 3.4 ns to 0.8 ns, so the phase generator keeps its first
+form. The channel bench runs each case at a 2 ns largest step with KLU and chgtol 1e-15 C, reruns a stopped case
+once at 1 ns with chgtol 1e-16 C and trtol 2, and prints how many cases needed the rerun. The wake benches keep
+ngspice's defaults.
+
+A run that does not stop takes about 1370 accepted timepoints a period at trtol 2, about 500 of them from
+the 2 ns limit and the rest in bursts of 60 to 160 at each clock edge, D_F, the reset opening and D_S. On the
+loaded machine that was 15 to 20 s of CPU a period, so 180 periods take about an hour a case, twice the
+channel bench's 30-minute bound. The channel rows therefore stand in `signoff/pending`, with the bound as the
+reason where the run does not stop.
 
 ## Continuous integration
 
-`.ci/run` on a clean clone of this work, with an empty HOME and the shared folder beside it, took 66 minutes
-45 seconds of wall time on 8 cores (414 CPU-minutes). The channel and mismatch benches end at their 30-minute
-bound or at a stall, the wake benches take up to about 25 minutes at ss_cold, and the chain bench's eleven runs
-come last. That run ended SIGNOFF FAIL because the wake run from preset CMFB states was missing from
-`signoff/pending`; the row was added afterwards, and every other failing row of that run was already listed.
+The CI of the previous landing (`.ci/run` on a clean clone) took 3260 s of wall time on 8 cores. The
+channel and mismatch benches end at their 30-minute bound or at a stop, the wake benches take up to about 25
+minutes at ss_cold, and the chain bench's eleven runs come last.
