@@ -11,7 +11,10 @@ Gain chain from mass charge to the quantizer
 .include ../cells/core.spice
 * A 1 TOhm shunt on every node lets the operating point converge with the phase generator,
 * the charge amplifier and the lead's floating plates together. It leaks 1 pA at 1 V.
-.options reltol=1e-4 method=gear rshunt=1e12
+* Set chgtol to 1e-15 C so that the truncation-error control acts on femtofarad nodes. With the
+* default the step stayed at its limit while the sense-phase latch flipped, and the run stopped there.
+* Keep the Sparse solver, since KLU left 0.1 mV steps on the held lead inputs at ff_hot and moved b.
+.options reltol=1e-4 method=gear rshunt=1e12 chgtol=1e-15
 .param vdd=1.2 vddh=3.3
 
 * supply, clock and enable

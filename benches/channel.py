@@ -62,7 +62,7 @@ meas tran high_current avg i(vhigh) from={measure_from} to={stop}
 meas tran feedback_current avg i(v.xbench.vfb_source) from={measure_from} to={stop}
 meas tran tie_current avg {tie} from={measure_from} to={stop}
 wrdata {folder}/{name}.dat {record}
-rusage totiter traniter tranpoints trancuriters
+rusage totiter traniter tranpoints accept rejected trancuriters
 .endc
 .end
 """
@@ -176,7 +176,8 @@ def analyse(folder, name, text, args):
              + log_value(text, "feedback_current") * VFB_VOLTS)
     result["power_uw"] = -1e6 * drawn
     result["mass_leak_pa"] = 1e12 * abs(log_value(text, "tie_current"))
-    result["timepoints"] = log_value(text, "Transient timepoints")
+    result["timepoints"] = log_value(text, "Accepted timepoints")
+    result["rejected"] = log_value(text, "Rejected timepoints")
     result["iterations"] = log_value(text, "Transient iterations")
     return result
 
@@ -184,7 +185,7 @@ def analyse(folder, name, text, args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mismatch", action="store_true", help="run +1 g and -1 g only, and print the offset")
-    parser.add_argument("--wake", type=int, default=20, help="cycles from enable to the settling count")
+    parser.add_argument("--wake", type=int, default=12, help="cycles from enable to the settling count")
     parser.add_argument("--settle", type=int, default=60, help="cycles after ready before the record")
     parser.add_argument("--cycles", type=int, default=100, help="cycles in the record")
     parser.add_argument("--band-mv", type=float, default=1.0, help="overdrive band of the quantizer")
@@ -253,7 +254,8 @@ def main(argv=None):
     total = stop_time(args) / PERIOD
     print(f"transistors = {devices - sequencer}")
     print(f"timepoints_per_cycle = {cost['timepoints'] / total:.1f}")
-    print(f"newton_per_timepoint = {cost['iterations'] / cost['timepoints']:.3f}")
+    print(f"rejected_per_cycle = {cost['rejected'] / total:.1f}")
+    print(f"newton_per_timepoint = {cost['iterations'] / (cost['timepoints'] + cost['rejected']):.3f}")
     print(f"cpu_per_cycle_s = {cost['cpu_s'] / total:.4f}")
     return 0
 

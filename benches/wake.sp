@@ -15,7 +15,9 @@
 .include build/sequencer.spice
 .include benches/top_bench.spice
 .param vdd=1.2 vddh=3.3
-.options reltol=1e-4 method=gear
+* ngspice's default chgtol leaves the femtofarad nodes of the phase generator without
+* truncation-error control, and the run stopped at their edges.
+.options reltol=1e-4 method=gear klu chgtol=1e-15
 
 * supplies from zero, clock, enable at 1 us
 vsupply vdd_source 0 pwl(0 0 200n {vdd})

@@ -8,27 +8,28 @@ XMREF PREF PREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 ; 4 uA unit, long L for outp
 XMPOFF PREF EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; parks every PMOS mirror off
 
 * reference branches
-XMPT NREF PREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 ; 4 uA to the tail mirror
-XMNREF NREF NREF VSS VSS sg13_lv_nmos w=4u l=2u ; tail reference diode
+XMPT NREF PREF VDD VDD sg13_lv_pmos w=2u l=2u ; 2 uA, half of XMREF, to the tail mirror
+XMNREF NREF NREF VSS VSS sg13_lv_nmos w=4u l=3u ; tail reference diode, one tail unit
 XMNOFF NREF EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; parks every NMOS mirror off
-XMPC VBNC PREF VDD VDD sg13_lv_pmos w=2u l=2u ; 2 uA into the NMOS cascode bias
-XMNCB VBNC VBNC VSS VSS sg13_lv_nmos w=0.5u l=8u ; sets sink drains near 0.3 V
-XMPI VBIC PREF VDD VDD sg13_lv_pmos w=2u l=2u ; 2 uA into the input cascode bias
-XMNIB VBIC VBIC VSS VSS sg13_lv_nmos w=0.3u l=16u ; input drains about 0.2 V above the tail
-XMNP VBPC NREF VSS VSS sg13_lv_nmos w=2u l=2u ; 2 uA from the PMOS cascode bias
-XMPCB VBPC VBPC VDD VDD sg13_lv_pmos w=0.5u l=3u ; keeps fold nodes about 0.3 V below VDD
+XMPI VBIC PREF VDD VDD sg13_lv_pmos w=1u l=2u ; 1 uA into the input cascode bias
+XMNIB VBIC VBIC VBICR VSS sg13_lv_nmos w=0.5u l=0.3u ; XMIA at its current density
+XRIB VBICR VBICM VSS rppd w=0.5u l=500u ; 255 kOhm, with XRIH puts the input drains about 0.55 V up, rising with temperature as the tail does
+XRIH VBICM VSS VSS rhigh w=0.5u l=79u ; 256 kOhm
+XMNP VBPC NREF VSS VSS sg13_lv_nmos w=4u l=3u ; 2 uA from the PMOS cascode bias
+XMPCB VBPC VBPC VBPCR VDD sg13_lv_pmos w=2u l=0.5u ; XMCA at its current density
+XRPC VDD VBPCM VSS rppd w=0.5u l=157u ; 80 kOhm, with XRPH keeps the fold nodes about 0.33 V below VDD
+XRPH VBPCM VBPCR VSS rhigh w=0.5u l=26u ; 84 kOhm
 
 * sink replica for the CMFB reference
-XMPB VBNX1 PREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 ; 4 uA, half the branch current
-XMPBC VBN VBPC VBNX1 VDD sg13_lv_pmos w=4u l=0.5u ; same drain voltage as the fold sources
-XMNBE VBN EN VBNX VSS sg13_lv_nmos w=2u l=0.13u ; opens the replica while disabled
-XMNBC VBNX VBNC VBNS VSS sg13_lv_nmos w=2u l=0.5u ; half an output cascode
-XMNB VBNS VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ; half an output sink
+XMPB VBNX1 PREF VDD VDD sg13_lv_pmos w=2u l=2u ; 2 uA, a quarter of the output branch
+XMPBC VBN VBPC VBNX1 VDD sg13_lv_pmos w=2u l=0.5u ; a quarter of XMCA, same drain voltage as the fold sources
+XMNBE VBN EN VBNS VSS sg13_lv_nmos w=1u l=0.13u ; opens the replica while disabled
+XMNB VBNS VBN VSS VSS sg13_lv_nmos w=0.25u l=2u ; a quarter of an output sink, without a cascode since a gate on BOOSTA let the operating point latch
 
 * input pair and tail
-XMTAIL TAIL NREF VSS VSS sg13_lv_nmos w=4u l=2u m=18 ; 72 uA, long L for common-mode loop gain in reset
-XM1 DRAINA INP TAIL VSS sg13_lv_nmos w=40u l=0.5u ng=4 ; wide for gm at 36 uA, gate cap kept below a quarter of the mass
-XM2 DRAINB INN TAIL VSS sg13_lv_nmos w=40u l=0.5u ng=4 ; matched to XM1
+XMTAIL TAIL NREF VSS VSS sg13_lv_nmos w=4u l=3u m=36 ; 72 uA, 3 um so the tail's drain voltage moves the output common mode less
+XM1 DRAINA INP TAIL VSS sg13_lv_nmos w=80u l=0.25u ng=8 ; near weak inversion for gm at 36 uA with 30 fF of gate, the gate area of a 40/0.5 pair for flicker
+XM2 DRAINB INN TAIL VSS sg13_lv_nmos w=80u l=0.25u ng=8 ; matched to XM1
 XMIA FOLDA VBIC DRAINA VSS sg13_lv_nmos w=20u l=0.3u ng=2 ; cascode raises the fold-node resistance for DC gain
 XMIB FOLDB VBIC DRAINB VSS sg13_lv_nmos w=20u l=0.3u ng=2 ; matched to XMIA
 
@@ -37,17 +38,25 @@ XMFA FOLDA PREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=11 ; 44 uA
 XMFB FOLDB PREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=11 ; 44 uA
 XMCA OUTN VBPC FOLDA VDD sg13_lv_pmos w=8u l=0.5u ; gain against the fold pole
 XMCB OUTP VBPC FOLDB VDD sg13_lv_pmos w=8u l=0.5u ; matched to XMCA
-XMDA OUTN VBNC SINKA VSS sg13_lv_nmos w=4u l=0.5u ; gain against the cascode pole
-XMDB OUTP VBNC SINKB VSS sg13_lv_nmos w=4u l=0.5u ; matched to XMDA
-XMSA SINKA CMC VSS VSS sg13_lv_nmos w=1u l=2u ; strong inversion for low noise, gate near VCM
+* Each output cascode has a one-transistor booster. Without it the sense-phase loop gain at
+* ss_cold stays near 15, which costs 3 % of the CDS gain there.
+XMBA BOOSTA SINKA VSS VSS sg13_lv_nmos w=0.6u l=4u ; boosts XMDA, holds SINKA near 0.33 V, long L for gain
+XMLA BOOSTA PREF VDD VDD sg13_lv_pmos w=0.5u l=2u ; 0.5 uA booster load
+XMDA OUTN BOOSTA SINKA VSS sg13_lv_nmos w=4u l=0.5u ; gain against the cascode pole
+XMBB BOOSTB SINKB VSS VSS sg13_lv_nmos w=0.6u l=4u ; matched to XMBA
+XMLB BOOSTB PREF VDD VDD sg13_lv_pmos w=0.5u l=2u ; matched to XMLA
+XMDB OUTP BOOSTB SINKB VSS sg13_lv_nmos w=4u l=0.5u ; matched to XMDA
+XWBA BOOSTA VSS cparasitic c=5f ; wire to the cascode gate, since the bare node stalled the solver at a sense edge
+XWBB BOOSTB VSS cparasitic c=5f ; matched to XWBA
+XMSA SINKA CMC VSS VSS sg13_lv_nmos w=1u l=2u ; strong inversion for low noise, gate near VCM so the CMFB preset starts close
 XMSB SINKB CMC VSS VSS sg13_lv_nmos w=1u l=2u ; matched to XMSA
 .ends chargeamp_ota
 
 .subckt chargeamp_cmfb VDD VSS EN_N VCM VBN RST RST_N OUTP OUTN CMC
 
 * sense capacitors
-XCCP OUTP CMC cap_cmim w=2.5u l=2.5u ; 10 fF, small because it loads the sense phase
-XCCN OUTN CMC cap_cmim w=2.5u l=2.5u ; 10 fF
+XCCP OUTP CMC cap_cmim w=1.75u l=1.75u ; 5 fF, small because it loads the sense phase
+XCCN OUTN CMC cap_cmim w=1.75u l=1.75u ; 5 fF
 
 * switched capacitors, refreshed in sense and connected in reset
 * The bottom plates share one node, so that the differential current of the reset-phase load
@@ -57,11 +66,11 @@ XCSN TOPN BOTTOM cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * refresh to VCM and VBN
 XMSPRN TOPP RST_N VCM VSS sg13_lv_nmos w=0.3u l=0.13u ; small, charges only the CM error
-XMSPRP TOPP RST VCM VDD sg13_lv_pmos w=0.3u l=0.13u ; small, charges only the CM error
+XMSPRP TOPP RST VCM VDD sg13_lv_pmos w=1u l=0.13u ; 1 um refreshes 1 pF within the sense phase at 1.08 V, where the NMOS is off
 XMSNRN TOPN RST_N VCM VSS sg13_lv_nmos w=0.3u l=0.13u ; small, charges only the CM error
-XMSNRP TOPN RST VCM VDD sg13_lv_pmos w=0.3u l=0.13u ; small, charges only the CM error
+XMSNRP TOPN RST VCM VDD sg13_lv_pmos w=1u l=0.13u ; as XMSPRP
 XMBRN BOTTOM RST_N VBN VSS sg13_lv_nmos w=0.3u l=0.13u ; small, charges only the CM error
-XMBRP BOTTOM RST VBN VDD sg13_lv_pmos w=0.3u l=0.13u ; small, charges only the CM error
+XMBRP BOTTOM RST VBN VDD sg13_lv_pmos w=1u l=0.13u ; as XMSPRP
 
 * connect to the outputs and CMC
 XMSPCN TOPP RST OUTP VSS sg13_lv_nmos w=4u l=0.13u ; 700 Ohm keeps the load effective at the crossover
@@ -98,14 +107,14 @@ XMRDP DUMMY_OUT RST_N DUMMY VDD sg13_lv_pmos w=2u l=0.13u ; matched to XMRMP
 .subckt chargeamp_cds VDD VSS VCM S1 S1_N S2 S2_N OUTP OUTN XP XN
 
 * series capacitors
-XCSP OUTP CDSP cap_cmim w=8.9u l=8.9u ; 120 fF, a divider near 0.69 into the lead's 47 fF and 8 fF of wiring
-XCSN OUTN CDSN cap_cmim w=8.9u l=8.9u ; matches XCSP
+XCSP OUTP CDSP cap_cmim w=9.3u l=9.3u ; 131 fF, a divider near 0.69 into the lead's 47 fF, 8 fF of wiring and the switches
+XCSN OUTN CDSN cap_cmim w=9.3u l=9.3u ; matches XCSP
 
 * clamp while S1 is high
 XMCPN CDSP S1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ; clamp
-XMCPP CDSP S1_N VCM VDD sg13_lv_pmos w=0.5u l=0.13u ; clamp
+XMCPP CDSP S1_N VCM VCM sg13_lv_pmos w=0.5u l=0.13u ; well on VCM lowers its threshold, so the clamp conducts at 1.08 V and -40 C with no extra switch charge
 XMCNN CDSN S1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ; clamp
-XMCNP CDSN S1_N VCM VDD sg13_lv_pmos w=0.5u l=0.13u ; clamp
+XMCNP CDSN S1_N VCM VCM sg13_lv_pmos w=0.5u l=0.13u ; matched to XMCPP
 
 * connect while S2 is high
 XMTPN CDSP S2 XP VSS sg13_lv_nmos w=0.5u l=0.13u ; small to limit charge injection

@@ -86,8 +86,8 @@ XMB M SNS_N CG VDD sg13_lv_pmos w=0.3u l=0.13u      ; minimum, M drives two gate
 XMC M SNS_N CG_N VSS sg13_lv_nmos w=0.3u l=0.13u    ; and CG_N while SNS is low
 XMD M SNS CG_N VDD sg13_lv_pmos w=0.3u l=0.13u      ; minimum, M drives two gates
 XSP T M VDD VDD sg13_lv_pmos w=1u l=0.13u           ; a few kOhm beside XRS2
-XRS2 T S VSS rppd w=0.5u l=396u                     ; 204 kOhm
-XCS S VSS cap_cmim w=25.8u l=25.8u                  ; 1 pF, 204 ns with XRS2
+XRS2 T S VSS rppd w=0.5u l=426u                     ; 217 kOhm
+XCS S VSS cap_cmim w=25.8u l=25.8u                  ; 1 pF, 217 ns with XRS2
 XSN S M VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; empties 1 pF within 20 ns
 XK1 S V1 K1 VBN VDD VDD VSS phases_cmp tw=0.5u sw=0.25u iw=2u il=1u   ; 0.5 uA suits a 1.6 mV/ns ramp, 2 um2 inputs hold the 16 mV step
 XKS S VS KS VBN VDD VDD VSS phases_cmp tw=0.5u sw=0.25u iw=2u il=1u   ; same as XK1, so the 10 ns between them holds

@@ -37,7 +37,7 @@ carries and the bench or test that covers it. The benches are those of
      - The first CDS sample is taken while the amplifier still settles from the
        reset, so 0.67 of the mass-node reset charge reaches x[n].
      - blocker
-     - The first sample is at CLK rising + D_S - 10 ns, about 214 ns after the
+     - The first sample is at CLK rising + D_S - 10 ns, about 233 ns after the
        reset opens at tt.
      - bench ``residue`` on the real phase generator (row ``reset_residue``, at
        most 1 % at every corner); bench ``chain`` (row ``reset_margin``)
@@ -128,7 +128,7 @@ carries and the bench or test that covers it. The benches are those of
        quantizer.
      - major
      - The lead's input capacitance is cut to minimum MIM units (47 fF) and the
-       CDS capacitor grows to 120 fF, for a divider of 0.68.
+       CDS capacitor grows to 131 fF, for a divider of 0.70.
      - bench ``chain`` prints the divider; ``channel`` prints the limit cycle
        at the quantizer, read 1 ns before the strobe
    * - F4

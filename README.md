@@ -22,45 +22,49 @@ The mechanical resonator is the loop filter, so the density of the bitstream fol
 
 ## Results
 
-The figures below come from one `signoff run signoff/omegaxl.toml` (through `.ci/run` on a clean clone) on the
-schematic netlists with estimated wire loads (no block is drawn yet), at tt, ss_cold and ff_hot and with the
-rows' mismatch samples; the wake figures at ss_cold and the noise figure come from `signoff sim` runs of the same benches. The worst corner is named. Rows that are not met or not measured stand in `signoff/pending` with their
-reason.
+The figures below come from `signoff sim` runs of each bench on this commit's schematic netlists with
+estimated wire loads (no block is drawn yet), at tt, ss_cold and ff_hot and with the rows' mismatch samples,
+and the same benches run in CI's `signoff run`. The channel figures come from a run outside sign-off, as
+noted below the table. The worst corner is named. Rows that are not met or not measured stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| Density at +1 g minus density at -1 g | 0.47 to 0.53 | not measured: the channel run stops or outlasts its bound | channel |
-| Density shift under supply ripple | at most 0.02 | not measured, as above | channel |
-| Active power | at most 280 uW | not measured, as above | channel |
+| Density at +1 g minus density at -1 g | 0.47 to 0.53 | 0.4837 at tt outside sign-off; in CI the run outlasts its bound | channel |
+| Density shift under supply ripple | at most 0.02 | not measured: the run outlasts its bound | channel |
+| Active power | at most 280 uW | 183.9 uW at tt outside sign-off, as above | channel |
 | Quantizer overdrive | at most 1 mV | 0.026 mV (the search step) | quantizer, tt |
 | Quantizer overdrive with mismatch | at most 1 mV | 0.050 mV in 4 of 8 samples; the search does not start in the other 4 | quantizer, tt mismatch |
-| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0491 aF/rtHz, with the lead's own noise | noise, ff_hot |
-| Enable to ready | at most 10 us | 6.25 us at ss_cold; the tt and ff_hot runs stop | wake |
-| Bias error at ready | at most 2 % | 0.0002 % at ss_cold, as above | wake |
-| Common-mode error at ready | at most 10 mV | 3.38 mV at ss_cold, as above | wake |
-| Power-down current | at most 2 uA | 1.12 uA | powerdown, ff_hot |
+| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0470 aF/rtHz, with the lead's own noise | noise, ff_hot |
+| Enable to ready | at most 10 us | 6.25 us | wake, ss_cold |
+| Bias error at ready | at most 2 % | 0.0002 % | wake, ss_cold |
+| Common-mode error at ready | at most 10 mV | 5.33 mV | wake, ss_cold |
+| Power-down current | at most 2 uA | 1.13 uA | powerdown, ff_hot |
 | Phase margin of every feedback loop | at least 60 deg | 60.5 deg | loopgain, ss_cold |
 | Bias start-up | at most 10 us | 1.64 us | startup, ss_cold |
-| Common-mode error from preset CMFB states (review R6) | at most 10 mV | not measured: the run from the second start state stops before READY | wake_states |
-| Reset residue at the first sample (review R3) | at most 1 % | 1.48 %, not met | residue, ss_cold |
-| Mass tie leakage (review R5) | at most 20 pA | not measured: the channel run stops | channel, ff_hot |
+| Common-mode error from preset CMFB states (review R6) | at most 10 mV | 5.17 mV | wake_states, ss_cold |
+| Reset residue at the first sample (review R3) | at most 1 % | 0.91 % | residue, ff_hot |
+| Mass tie leakage (review R5) | at most 20 pA | 0.029 pA at tt outside sign-off; not measured at ff_hot | channel |
 | Largest voltage on a high-voltage device (review R9) | at most 3.3 V | 3.17 V | drivers, ff_hot |
 | Electrodes while VDD is missing (review R10) | at most 10 mV | 0.0030 mV | powerup, ss_cold |
-| Lead gain A, in place | 18 to 22 | 19.71 | chain, ss_cold |
-| Lead zero b, in place | 0.58 to 0.62 | 0.5946 | chain, ss_cold |
-| Lead offset at YP - YN | within 10 mV | -7.90 mV | chain, tt mismatch |
-| CDS gain | at least 0.6 | 0.540, not met | chain, ss_cold |
-| Reset opening to first sample | at least 4.6 tau | 3.74 tau, not met | chain, ss_cold |
-| Sense step to second sample | at least 4 tau | 5.88 tau | chain, ss_cold |
+| Lead gain A, in place | 18 to 22 | 19.47 | chain, ss_cold |
+| Lead zero b, in place | 0.58 to 0.62 | 0.5931 | chain, ss_cold |
+| Lead offset at YP - YN | within 10 mV | 5.83 mV | chain, tt mismatch |
+| CDS gain | at least 0.6 | 0.604 | chain, ss_cold |
+| Reset opening to first sample | at least 4.6 tau | 4.77 tau | chain, ss_cold |
+| Sense step to second sample | at least 4 tau | 5.04 tau | chain, tt mismatch |
 | Smallest phase ordering margin | at least 2 ns | 3.37 ns | phases, ff_hot |
 | Slowest electrode settling to 1 % | at most 10 ns | 9.75 ns | drivers, ss_cold |
 | Force switches' break-before-make gap | at least 0.5 ns | 0.93 ns | drivers, ff_hot |
 
-The whole channel does not yet reach the end of its record in CI. ngspice still stops with 'Timestep too
-small' at phase-generator edges in some cases, and a run that does not stop takes 15 to 20 s of CPU a period,
-about an hour for the 180 periods against the channel bench's 30-minute bound. The design notes (Channel
-simulation) give the runs. Until that is solved, the density rows, the ripple shift, the active power, the mass
-leak and the channel's cost row are not measured.
+The whole channel does not yet reach the end of its record in CI. A run of the three tt cases outside
+sign-off, with no time bound and on the netlists of commit c8838a5, read a density difference of 0.4837 (0.7339
+at +1 g, 0.2502 at -1 g), 183.9 uW and 0.029 pA of mass-tie leakage over a record of 100 periods that starts
+60 periods after READY. Such a run takes 1500 accepted timepoints and 17 to 22 s of CPU a period, about an hour
+for its 172 periods, against the channel bench's 30-minute bound, and ngspice still stops with 'Timestep too
+small' at phase-generator edges in some cases (the bench then reruns the case once with a shorter step). The
+design notes (Channel simulation) give the runs. Until the channel is cheaper to simulate, the density rows,
+the ripple shift, the active power, the mass leak and the channel's cost row stand in `signoff/pending`.
 
 ## Use
 

@@ -29,6 +29,19 @@ are now small transmission gates, and the bottom plates share one switch pair.
 **The bias stayed off at ss_cold.** A cascoded diode reference had a zero-current state. It is a plain diode
 reference again.
 
+**The first CDS window was too short, and the CDS gain was low at ss_cold.** With the CDS capacitor clamped the
+amplifier settled in 42 to 67 ns, so the first sample came 3.7 to 4.4 time constants after the reset opened
+(4.6 needed), and at ss_cold its own gain was 0.81 of ideal, which left a CDS gain of 0.54. A wider, shorter
+input pair, a booster on each output cascode, resistor-degenerated cascode bias references and a D_S of 217 ns
+give at least 4.77 time constants and a CDS gain of 0.604. A bias replica with a cascode on the booster's node
+let the operating point latch, so the replica has no cascode, and the bare booster node stalled the solver at a
+sense edge until it got 5 fF of wiring.
+
+**The chain run stopped at the sense-phase latch.** With ngspice's default chgtol the chain deck stopped at
+1.3 us at tt, where the sense-phase latch flipped while the step stayed at its limit, as in the channel runs.
+The deck now sets chgtol 1e-15 C. KLU in that deck left 0.1 mV steps on the held lead inputs at ff_hot and
+moved b, so the chain deck keeps ngspice's Sparse solver.
+
 ## Lead and quantizer
 
 **The lead's common mode oscillated near 31 MHz while holding.** The CMFB drove large PMOS sources whose gates
@@ -152,8 +165,14 @@ did not converge, and no shorter step converged after it. With ngspice's default
 these edges. The channel bench now runs with chgtol 1e-15 C and reruns a stopped case with chgtol 1e-16 C and
 trtol 2. Two inverters that squared up the D_S comparator's edge moved the stops to the first-sample edge and
 cut the phases bench's smallest ordering margin from 3.4 ns to 0.8 ns (and that bench then stopped at
-ff_hot), so they were taken out again. This failure is open. The runs are in the design notes (Channel
-simulation).
+ff_hot), so they were taken out again. The wake decks stopped the same way at tt and ff_hot, and reach READY
+with KLU and chgtol 1e-15 C. A 5 ns largest step with chgtol 3e-15 C saved a third of the timepoints over
+30 us, but its 180-period run stopped at the D_S edge after 52 periods. This failure is open. The runs are in
+the design notes (Channel simulation).
+
+**The channel bench overstated its timepoints.** It read ngspice's 'Transient timepoints', which counts every
+timepoint tried, so the 28 % that the truncation-error test rejects were counted with the accepted ones. The
+bench now reads 'Accepted timepoints' for its row and prints the rejected ones beside it.
 
 **The bias-driven delays spread from 183 to 388 ns over the corners.** D_S was C VDD / I with a PTAT current.
 The delays are now set by a resistor and a capacitor, and D_S is taken from two matched rising-edge delays.

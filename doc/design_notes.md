@@ -35,21 +35,23 @@ noiseless, so the channel rows see the deterministic loop.
 
 The study was run again with the figures that the `chain` bench measured in place (next section), each with
 its own corner's A, b, c, CDS gain and offset at YP - YN. Commands, from `model/`:
-`python3 loop_study.py --lead 20.43 0.5956 0.0134 --cds-gain 0.6664 --offset-mv 0.2047` (tt),
-`--lead 19.71 0.5946 0.0041 --cds-gain 0.5401 --offset-mv 2.265` (ss_cold) and
-`--lead 20.49 0.5963 0.0172 --cds-gain 0.7012 --offset-mv 2.164` (ff_hot).
+`python3 loop_study.py --lead 20.35 0.5958 0.01262 --cds-gain 0.7014 --offset-mv 2.366` (tt),
+`--lead 19.47 0.5931 -0.001607 --cds-gain 0.6036 --offset-mv 1.256` (ss_cold) and
+`--lead 20.46 0.5964 0.01708 --cds-gain 0.7556 --offset-mv 7.7` (ff_hot).
 
 | Chain figures of | Density difference, noiseless | Limit cycle at +1 g / -1 g | Cycles to settle |
 |---|---|---|---|
-| tt | 0.4952 | 3.82 / 10.88 mV rms | 100 |
-| ss_cold | 0.4937 | 2.99 / 8.85 mV rms | 100 |
-| ff_hot | 0.4940 | 4.03 / 11.14 mV rms | 100 |
+| tt | 0.4940 | 4.00 / 11.03 mV rms | 100 |
+| ss_cold | 0.4945 | 3.29 / 8.83 mV rms | 100 |
+| ff_hot | 0.4909 | 12.69 / 12.41 mV rms | 101 |
 
-The loop settles into one of two patterns, one with about 11 mV rms at the quantizer and a tighter one near
-3.8 mV. At +1 g the tight one appears whenever the offset is slightly positive, and the study's own choice at
+The DC loop gain estimate is 82 at tt, 90 at ss_cold and 54 at ff_hot, and ff_hot, with the largest offset
+(7.7 mV), reads 0.003 less density difference. The loop settles into one of two patterns, one with about 11 to 12 mV rms at the
+quantizer and a tighter one near 3 to 4 mV. At +1 g the tight one appears whenever the offset is slightly
+positive and small, and the study's own choice at
 D_S = 285 ns gives 9.8 and 8.2 mV. The 10 mV that the quantizer's band and noise budget assume therefore does
 not hold in every pattern, whatever the chain's gain. The measured overdrive (0.026 mV at tt) is far below
-either pattern, so the density difference stays near 0.494 in the study.
+either pattern, so the density difference stays between 0.491 and 0.495 in the study.
 
 ## Gain chain
 
@@ -59,24 +61,28 @@ capacitor. It fits A, b and c from several periods and reads the offset at YP - 
 
 | Figure | tt | ss_cold | ff_hot | tt, 8 mismatch samples |
 |---|---|---|---|---|
-| A | 20.43 | 19.71 | 20.49 | 20.34 to 20.76 |
-| b | 0.5956 | 0.5946 | 0.5963 | 0.589 to 0.602 |
-| c | 0.013 | 0.004 | 0.017 | 0.013 to 0.016 |
-| CDS divider | 0.683 | 0.669 | 0.683 | 0.682 to 0.690 |
-| CDS gain (x per charge, times 2.15 fF) | 0.666 | 0.540 | 0.701 | 0.651 to 0.681 |
-| Offset at YP - YN, zero charge | 0.20 mV | 2.27 mV | 2.16 mV | -7.90 to +6.89 mV |
-| Settling time constant after the sense step | 36.7 ns | 29.8 ns | 33.4 ns | 35.2 to 38.1 ns |
-| Settling time constant with Cs clamped | 48.6 ns | 66.9 ns | 41.7 ns | 46.5 to 51.7 ns |
-| Reset opening to first sample | 4.41 tau | 3.74 tau | 4.29 tau | 4.22 to 4.55 tau |
-| Sense step to second sample | 6.12 tau | 5.88 tau | 8.16 tau | 5.96 to 6.51 tau |
+| A | 20.35 | 19.47 | 20.46 | 20.06 to 20.54 |
+| b | 0.5958 | 0.5931 | 0.5964 | 0.593 to 0.600 |
+| c | 0.013 | -0.002 | 0.017 | 0.012 to 0.014 |
+| CDS divider | 0.702 | 0.677 | 0.701 | 0.701 to 0.706 |
+| CDS gain (x per charge, times 2.15 fF) | 0.701 | 0.604 | 0.756 | 0.687 to 0.711 |
+| Offset at YP - YN, zero charge | 2.37 mV | 1.26 mV | 7.70 mV | -0.39 to +5.83 mV |
+| Settling time constant after the sense step | 38.8 ns | 27.8 ns | 35.6 ns | 36.5 to 40.7 ns |
+| Settling time constant with Cs clamped | 46.4 ns | 57.1 ns | 39.7 ns | 44.2 to 49.3 ns |
+| Reset opening to first sample | 5.04 tau | 4.77 tau | 4.91 tau | 4.79 to 5.26 tau |
+| Sense step to second sample | 5.27 tau | 5.45 tau | 7.20 tau | 5.04 to 5.72 tau |
 
-These figures come from `signoff sim` runs of the `chain` bench on the schematic, with the phase generator as
-it stood while the lead was designed; the phase generator's final edges moved the first window by a few ns.
-The first margin misses its 4.6 tau at every corner. The clamped settling of the charge amplifier, with its
-small feedback factor, is 42 to 67 ns with the 120 fF CDS capacitor, and about 40 to 50 ns with the first
-cut's 80 fF, so no CDS capacitor meets both this margin and the divider. A faster charge amplifier or a longer
-first window is needed, and both rows stand in `signoff/pending`. The CDS gain at ss_cold is 0.54 against the
-study's 0.6, because the charge amplifier's own gain there is 0.81 of ideal.
+These figures come from `signoff sim` runs of the `chain` bench on this commit's schematic netlists. The
+first cut of the charge amplifier settled too slowly with the CDS capacitor clamped (42 to 67 ns), so the
+first window missed its 4.6 tau, and its own gain at ss_cold was 0.81 of ideal, which left the CDS gain at
+0.54. Three changes closed both. The input pair is twice as wide at half the length (80/0.25 um), which keeps
+its gate area for flicker noise and raises gm near weak inversion. Each output cascode has a one-transistor
+booster, which lifts the sense-phase loop gain at ss_cold. The cascode bias references are resistor-degenerated
+replicas (rppd in series with rhigh), so that the input drains and fold nodes track the tail over temperature.
+The CDS clamp PMOS sits in a well on VCM, so that it conducts at 1.08 V and -40 C, and the D_S delay grew from
+204 ns to 217 ns of RC to give the first window a few more ns. The CMFB's sense capacitors went from 10 fF to
+5 fF, which loads the sense phase less. The chain deck keeps ngspice's Sparse solver with chgtol 1e-15 C,
+since KLU left 0.1 mV steps on the held lead inputs at ff_hot and moved b.
 
 ## Lead
 
@@ -216,20 +222,70 @@ Scratch runs of the tt channel (60 us at +1 g unless named, 2 ns largest step, K
 | wake, ff_hot | none | stopped at 6.977 us, D_S edge |
 | wake, ff_hot | trtol 1, or the D_S comparator squared up | passed 8 us |
 | wake, ff_hot | D_S comparator squared up, chgtol 1e-15 | reached its end, ready at 6.25 us |
+| wake, tt and ff_hot | KLU, chgtol 1e-15 | reached its end, ready at 6.25 us |
+| wake_states and wake_glitch, tt | KLU, chgtol 1e-15 | reached their ends |
 
 Earlier runs changed rshunt, the solver (Sparse against KLU), reltol, the sensor's scaling, its charge form
 and a 5 ns lag on its force, and each only moved the stops; a sensor of fixed capacitors ran 26.7 us once.
 Each change moves the stops, and none removes them from every case. Squaring up the D_S comparator also cut
 the phases bench's smallest ordering margin from 3.4 ns to 0.8 ns, so the phase generator keeps its first
 form. The channel bench runs each case at a 2 ns largest step with KLU and chgtol 1e-15 C, reruns a stopped case
-once at 1 ns with chgtol 1e-16 C and trtol 2, and prints how many cases needed the rerun. The wake benches keep
-ngspice's defaults.
+once at 1 ns with chgtol 1e-16 C and trtol 2, and prints how many cases needed the rerun. The wake decks run
+with KLU and chgtol 1e-15 C as well, and with that their tt and ff_hot runs reach READY (they stopped at
+3.763 us and 6.977 us with ngspice's defaults).
 
-A run that does not stop takes about 1370 accepted timepoints a period at trtol 2, about 500 of them from
-the 2 ns limit and the rest in bursts of 60 to 160 at each clock edge, D_F, the reset opening and D_S. On the
-loaded machine that was 15 to 20 s of CPU a period, so 180 periods take about an hour a case, twice the
-channel bench's 30-minute bound. The channel rows therefore stand in `signoff/pending`, with the bound as the
-reason where the run does not stop.
+### Where the time goes
+
+A 180-period run of the three tt cases with the bench's settings, outside sign-off and with no time bound, on
+the netlists of commit c8838a5, gave a density of 0.7339 at +1 g and 0.2502 at -1 g, so a
+density difference of 0.4837, with READY at 7.25 us, 183.9 uW from the three supplies, 0.029 pA through the
+mass tie and a limit cycle of 11.1 mV rms at the quantizer (+1 g). The +1 g and -1 g cases ran clean; the
+ripple case stopped after 100 periods and its rerun was not finished. It took 1502 accepted timepoints a period.
+This is the first density figure of the whole channel, and it is short of a sign-off only because the run
+outlasts the bench's bound.
+
+A 10 us run with ngspice's `rusage all` put 89 % of the CPU into device evaluation (the matrix load), 5 % into
+factoring and 2 % each into solving and the truncation-error test. It tried 3.6 Newton iterations a timepoint,
+and the truncation-error test rejected 28 % of the timepoints it tried. Every kit transistor and resistor is
+a compiled Verilog-A model, so the cost is about 3 ms per Newton iteration for the whole netlist.
+
+The accepted timepoints of one period (all nodes saved, tt, +1 g, from 9.25 us) fall in bursts at every edge
+the circuit makes, with steps down to 4 ps wherever a minimum-size gate or a latch flips:
+
+| Time in the period | Event | Timepoints |
+|---|---|---|
+| CLK rising + 0 to 3 ns | clock gating and mux of the phase generator | 56 |
+| CLK rising + 31 to 39 ns | D_F: the lead's own phase logic, the force level shifter, LD | 169 |
+| CLK rising + 53 to 60 ns | reset opens, S1 and S2 | 57 |
+| CLK rising + 267 to 281 ns | first sample, D_S: the sense-phase latch and sense level shifter | 122 |
+| CLK falling + 0 to 2 ns | clock gating, S2 | 66 |
+| CLK falling + 4 to 13 ns | LD, reset, strobe and the latch's regeneration | 127 |
+| CLK falling + 28 to 34 ns | D_F: the lead's phase logic, the force level shifter | 154 |
+| CLK falling + 276 to 281 ns | D_S | 89 |
+| elsewhere | the 2 ns largest step | about 450 |
+
+Scratch runs of the tt +1 g case over 30 us (CPU from the process, on the loaded machine) tried the step,
+the truncation-error settings and the integration method:
+
+| Largest step | chgtol | trtol | Method | Result | Accepted a period | CPU a period |
+|---|---|---|---|---|---|---|
+| 2 ns | 1e-15 | 7 | gear | clean (the bench's setting) | 1503 | 22 s |
+| 5 ns | 1e-15 | 7 | gear | clean | 1296 | 21 s |
+| 10 ns | 1e-15 | 7 | gear | clean | 1250 | 21 s |
+| 5 ns | 1e-14 | 2 | gear | clean | 1154 | 19 s |
+| 5 ns | 1e-15 | 15 | gear | stopped at 21.5 us | | |
+| 5 ns | 3e-15 | 7 | gear | clean, but the 180-period run stopped at 52.5 us, at D_S | 1022 | 15 s |
+| 5 ns | 1e-15 | 7 | trap | clean | 964 | 14 s |
+| 5 ns | 3e-15 | 7 | trap | stopped at 3.5 us | | |
+| 10 ns | 1e-15 | 7 | trap | stopped at 2.0 us | | |
+| 10 ns | 3e-15 | 7 | trap | stopped at 5.0 us | | |
+
+A longer step or a looser tolerance saved at most a third of the timepoints over 30 us, and the one such
+setting that was run over 180 periods stopped after 52. The 2 ns step itself costs about 450 timepoints, and the bursts about 1050, so the plan's
+budget of 750 needs fewer edges and fewer fast internal nodes (the lead's phase logic fires together with
+the force level shifter, and each minimum-size gate adds its own burst), as well as fewer transistors for the
+cost of each timepoint. The bench now counts accepted timepoints (the rows of its record), where it had counted
+every timepoint tried, rejected ones included.
 
 ## Continuous integration
 
