@@ -289,6 +289,7 @@ every timepoint tried, rejected ones included.
 
 ## Continuous integration
 
-The CI of the previous landing (`.ci/run` on a clean clone) took 3260 s of wall time on 8 cores. The
-channel and mismatch benches end at their 30-minute bound or at a stop, the wake benches take up to about 25
-minutes at ss_cold, and the chain bench's eleven runs come last.
+The CI of commit d7bd049 (`.ci/run` on a clean clone with an empty HOME) took 5140 s of wall time on 8 cores,
+which it shared with other simulations, and ended SIGNOFF OPEN with every open row in `signoff/pending`. The
+channel and mismatch benches end at their time-out while their runs are still in the first 40 periods, the
+wake benches take up to about 25 minutes at ss_cold, and the chain bench's eleven runs come last.
