@@ -16,7 +16,8 @@
 .include benches/top_bench.spice
 .param vdd=1.2 vddh=3.3
 * ngspice's default chgtol leaves the femtofarad nodes of the phase generator without
-* truncation-error control, and the run stopped at their edges.
+* truncation-error control, and the run stopped at their edges. With a 2 ns largest step the
+* run still stopped at the D_S edge at -40 C and 1.32 V, so the step is held to 1 ns.
 .options reltol=1e-4 method=gear klu chgtol=1e-15
 
 * supplies from zero, clock, enable at 1 us
@@ -28,7 +29,7 @@ vacc acc 0 0
 vfn fn 0 0
 xbench vdd_source vddh_source clk_source en_source acc fn dout ready top_bench
 
-.tran 2n 20u 0 2n
+.tran 2n 20u 0 1n
 .save v(ready) v(xbench.clk) v(xbench.xdut.s1) v(xbench.xdut.xamp.outp) v(xbench.xdut.xamp.outn) @n.xbench.xdut.xbias.xmiamp.nsg13_hv_nmos[ids]
 .control
 run

@@ -29,8 +29,10 @@ XMIQ IQ NG VSS VSS sg13_hv_nmos w=8u l=4u m=2     ; two units, 2 uA
 XMID ID NG VSS VSS sg13_hv_nmos w=8u l=4u     ; one unit, 1 uA
 
 * current level detector
+* The pull-up is a half copy of the core's own PMOS current, so the threshold tracks the bias
+* over supply, temperature and process. While the start-up kick holds PG low the copy wins.
 XMNOK OKX NG VSS VSS sg13_hv_nmos w=8u l=4u       ; one unit of the core current
-XMPOK OKX ENB VDD VDD sg13_lv_pmos w=0.15u l=9u  ; threshold near half the core current
+XMPOK OKX PG VDD VDD sg13_lv_pmos w=2u l=2u      ; half of XMP4, OK above half the current
 XMPOK2 OKX EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * OK low while EN is low

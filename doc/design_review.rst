@@ -199,3 +199,9 @@ carries and the bench or test that covers it. The benches are those of
      - About 80 transistors are budgeted; the whole channel's accepted
        timepoints a period are a counted row.
      - row ``channel_timepoints``
+   * - C1
+     - At 1.32 V and -40 C OK fell as the bias settled, so READY never rose.
+     - major
+     - OK's pull-up is a half copy of the bias current.
+     - rows ``bias_ok``, ``bias_ok_early`` (``startup``) and
+       ``wake_time_cold_high`` (``wake``)

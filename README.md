@@ -23,10 +23,10 @@ The mechanical resonator is the loop filter, so the density of the bitstream fol
 ## Results
 
 The figures below come from `signoff sim` runs of each bench on this commit's schematic netlists with
-estimated wire loads (no block is drawn yet), at tt, ss_cold and ff_hot and with the rows' mismatch samples,
-and the same benches run in CI's `signoff run`. The channel figures come from a run outside sign-off, as
-noted below the table. The worst corner is named. Rows that are not met or not measured stand in
-`signoff/pending` with their reason.
+estimated wire loads (no block is drawn yet), at tt, ss_cold and ff_hot, at the supply and temperature
+crossings that a row names and with the rows' mismatch samples, and the same benches run in CI's `signoff
+run`. The channel figures come from a run outside sign-off, as noted below the table. The worst corner is
+named. Rows that are not met or not measured stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
@@ -37,12 +37,15 @@ noted below the table. The worst corner is named. Rows that are not met or not m
 | Quantizer overdrive with mismatch | at most 1 mV | 0.050 mV in 4 of 8 samples; the search does not start in the other 4 | quantizer, tt mismatch |
 | Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0470 aF/rtHz, with the lead's own noise | noise, ff_hot |
 | Enable to ready | at most 10 us | 6.25 us | wake, ss_cold |
-| Bias error at ready | at most 2 % | 0.0002 % | wake, ss_cold |
-| Common-mode error at ready | at most 10 mV | 5.33 mV | wake, ss_cold |
-| Power-down current | at most 2 uA | 1.13 uA | powerdown, ff_hot |
+| Bias error at ready | at most 2 % | 0.0001 % | wake, ss_cold |
+| Common-mode error at ready | at most 10 mV | 5.34 mV | wake, ss_cold |
+| Power-down current | at most 2 uA | 1.14 uA | powerdown, ff_hot |
 | Phase margin of every feedback loop | at least 60 deg | 60.5 deg | loopgain, ss_cold |
-| Bias start-up | at most 10 us | 1.64 us | startup, ss_cold |
-| Common-mode error from preset CMFB states (review R6) | at most 10 mV | 5.17 mV | wake_states, ss_cold |
+| Bias start-up | at most 10 us | 1.66 us | startup, ss_cold |
+| OK after start-up, at 1.08 and 1.32 V and -40 and 85 C | at least 90 % of VDD | 99.999 % | startup, ff_hot at 1.08 V |
+| OK before the bias reaches a quarter of its current | at most 10 % of VDD | 0.17 % | startup, ss_cold |
+| Enable to ready at 1.32 V and -40 C | at most 10 us | 6.25 us | wake, ss_cold at 1.32 V, VDDH 3.6 V and -40 C |
+| Common-mode error from preset CMFB states (review R6) | at most 10 mV | 5.16 mV | wake_states, ss_cold |
 | Reset residue at the first sample (review R3) | at most 1 % | 0.91 % | residue, ff_hot |
 | Mass tie leakage (review R5) | at most 20 pA | 0.029 pA at tt outside sign-off; not measured at ff_hot | channel |
 | Largest voltage on a high-voltage device (review R9) | at most 3.3 V | 3.17 V | drivers, ff_hot |

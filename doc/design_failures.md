@@ -102,6 +102,14 @@ and detector NMOS are sg13_hv devices now, and the off current is 8 nA.
 **OK rose 2 ns after EN.** The start-up kick made a PMOS-side copy show full current at once. The detector is an
 NMOS copy of the core current.
 
+**OK fell back once the bias settled at 1.32 V and -40 C, so READY never rose.** The detector's pull-up was a
+0.15/9 um PMOS with its gate at ENB, whose current rises with VDD and at cold, while the bias current falls at
+cold. At 1.32 V and -40 C it outgrew the one-unit NMOS copy at tt, ss and ff (OK at 0.03 to 7.5 % of VDD after
+start-up in the `startup` bench), and the sequencer's clear never released. The pull-up is now a half copy of
+the core's PMOS current, so the threshold is a fixed share of the bias current. A scratch copy of the `startup`
+deck that saved the detector's currents put it at 0.52 to 0.55 of the settled current at every crossing of 1.08
+and 1.32 V with -40 and 85 C at tt, ss and ff. While the start-up kick holds PG low the copy keeps OK low.
+
 **A level-shifter node went to -0.59 V, giving 3.16 V across an HV device.** The input NMOS gate-drain
 capacitance kicked the latch node below VSS. The first drivers were replaced by a leaner block with three
 shifters, whose worst stress is 3.02 V.
@@ -169,6 +177,12 @@ ff_hot), so they were taken out again. The wake decks stopped the same way at tt
 with KLU and chgtol 1e-15 C. A 5 ns largest step with chgtol 3e-15 C saved a third of the timepoints over
 30 us, but its 180-period run stopped at the D_S edge after 52 periods. This failure is open. The runs are in
 the design notes (Channel simulation).
+
+**The wake deck stopped at -40 C and 1.32 V.** Once OK held there, the `wake` runs at tt and ss stopped with
+'Timestep too small' at the D_S edge (3.54 us and 13.59 us) with a 2 ns largest step, KLU and chgtol 1e-15 C.
+Scratch copies of both runs reached their ends with a 1 ns largest step, with Sparse in place of KLU, and with
+chgtol 1e-16 C and trtol 2. The last took about 1.7 times the wall time of the others, so the deck holds its
+step to 1 ns.
 
 **The channel bench overstated its timepoints.** It read ngspice's 'Transient timepoints', which counts every
 timepoint tried, so the 28 % that the truncation-error test rejects were counted with the accepted ones. The

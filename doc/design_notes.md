@@ -232,7 +232,8 @@ the phases bench's smallest ordering margin from 3.4 ns to 0.8 ns, so the phase 
 form. The channel bench runs each case at a 2 ns largest step with KLU and chgtol 1e-15 C, reruns a stopped case
 once at 1 ns with chgtol 1e-16 C and trtol 2, and prints how many cases needed the rerun. The wake decks run
 with KLU and chgtol 1e-15 C as well, and with that their tt and ff_hot runs reach READY (they stopped at
-3.763 us and 6.977 us with ngspice's defaults).
+3.763 us and 6.977 us with ngspice's defaults). The `wake` deck also holds its largest step to 1 ns, because
+it runs at -40 C and 1.32 V too, where at 2 ns it stopped at the D_S edge at tt and ss.
 
 ### Where the time goes
 
