@@ -205,3 +205,9 @@ carries and the bench or test that covers it. The benches are those of
      - OK's pull-up is a half copy of the bias current.
      - rows ``bias_ok``, ``bias_ok_early`` (``startup``) and
        ``wake_time_cold_high`` (``wake``)
+   * - D1
+     - The README did not state the ripple failure, that the density figure
+       is noiseless, the noise figure's mass load or when DOUT counts.
+     - minor
+     - The README states each.
+     - README (Results, Use)

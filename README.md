@@ -30,12 +30,12 @@ named. Rows that are not met or not measured stand in `signoff/pending` with the
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| Density at +1 g minus density at -1 g | 0.47 to 0.53 | 0.4837 at tt outside sign-off; in CI the run outlasts its bound | channel |
-| Density shift under supply ripple | at most 0.02 | not measured: the run outlasts its bound | channel |
+| Density at +1 g minus density at -1 g | 0.47 to 0.53 | 0.4837 at tt outside sign-off, from a noiseless transient. The loop study reads 0.420 with the budgeted electronic noise (design notes, Loop study). In CI the run outlasts its bound | channel |
+| Density shift under supply ripple | at most 0.02 | fails at tt: the +1 g density falls by more than 0.02 however the record is read, and YP - YN before the strobe swings about ten times wider than without the ripple. No figure yet from a run of this project | channel |
 | Active power | at most 280 uW | 183.9 uW at tt outside sign-off, as above | channel |
 | Quantizer overdrive | at most 1 mV | 0.026 mV (the search step) | quantizer, tt |
 | Quantizer overdrive with mismatch | at most 1 mV | 0.050 mV in 4 of 8 samples; the search does not start in the other 4 | quantizer, tt mismatch |
-| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0470 aF/rtHz, with the lead's own noise | noise, ff_hot |
+| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0470 aF/rtHz, with the lead's own noise and 100 fF to ground and 500 Ohm to the sensor on the mass pin | noise, ff_hot |
 | Enable to ready | at most 10 us | 6.25 us | wake, ss_cold |
 | Bias error at ready | at most 2 % | 0.0001 % | wake, ss_cold |
 | Common-mode error at ready | at most 10 mV | 5.34 mV | wake, ss_cold |
@@ -67,9 +67,13 @@ at +1 g, 0.2502 at -1 g), 183.9 uW and 0.029 pA of mass-tie leakage over a recor
 for its 172 periods, against the channel bench's 30-minute bound, and ngspice still stops with 'Timestep too
 small' at phase-generator edges in some cases (the bench then reruns the case once with a shorter step). The
 design notes (Channel simulation) give the runs. Until the channel is cheaper to simulate, the density rows,
-the ripple shift, the active power, the mass leak and the channel's cost row stand in `signoff/pending`.
+the active power, the mass leak and the channel's cost row stand in `signoff/pending`. The ripple shift stands
+there because it fails at tt.
 
 ## Use
+
+DOUT is read at the rising edge of CLK, and the bitstream counts from 60 periods after READY, where the
+channel bench's record starts.
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with XSPICE and its Icarus co-simulation (d_cosim),
 OpenVAF, Icarus Verilog, Yosys and the `signoff` command on your path, and Python 3 with numpy and scipy.
