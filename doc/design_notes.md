@@ -294,3 +294,5 @@ The CI of commit d7bd049 (`.ci/run` on a clean clone with an empty HOME) took 51
 which it shared with other simulations, and ended SIGNOFF OPEN with every open row in `signoff/pending`. The
 channel and mismatch benches end at their time-out while their runs are still in the first 40 periods, the
 wake benches take up to about 25 minutes at ss_cold, and the chain bench's eleven runs come last.
+The CI of commit 797d927, run the same way with the machine otherwise idle, took 3591 s and ended SIGNOFF
+OPEN in the same way, with the three `wake` runs at -40 C and 1.32 V among its last simulations.
