@@ -59,17 +59,18 @@ meas tran vdd_end find v(vdd) at=29.9u
 meas tran ok_end find v(ok) at=29.9u
 
 * OK from EN rising onto the zero-current state until ID passes a quarter of its settled value
+let en_rise = 35.002u
 let id_quarter = 0.25*id_end
 let ok_half = 0.5*vdd_end
-meas tran t_quarter when id=$&id_quarter rise=1 from=35.002u
-meas tran ok_early max v(ok) from=35.002u to=$&t_quarter
-meas tran t_ok when v(ok)=$&ok_half rise=1 from=35.002u
+meas tran t_quarter when id=$&id_quarter rise=1 from=$&en_rise
+meas tran ok_early max v(ok) from=$&en_rise to=$&t_quarter
+meas tran t_ok when v(ok)=$&ok_half rise=1 from=$&en_rise
 
 * time from the start of the ramp, levels as a share of VDD
 let settle_us = t_settle*1e6
 let ok_pct = 100*ok_end/vdd_end
 let ok_early_pct = 100*ok_early/vdd_end
-let ok_delay_us = (t_ok - 35.002u)*1e6
+let ok_delay_us = (t_ok - en_rise)*1e6
 let iamp_ua = iamp_end*1e6
 let ild_ua = ild_end*1e6
 let iq_ua = iq_end*1e6
