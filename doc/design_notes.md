@@ -295,4 +295,20 @@ which it shared with other simulations, and ended SIGNOFF OPEN with every open r
 channel and mismatch benches end at their time-out while their runs are still in the first 40 periods, the
 wake benches take up to about 25 minutes at ss_cold, and the chain bench's eleven runs come last.
 The CI of commit 797d927, run the same way with the machine otherwise idle, took 3591 s and ended SIGNOFF
-OPEN in the same way, with the three `wake` runs at -40 C and 1.32 V among its last simulations.
+OPEN in the same way. Its long benches took these run-minutes of wall time, read from the file times of
+each run folder:
+
+| Bench | Runs | Run-minutes | Longest run |
+|---|---|---|---|
+| channel | 3 | 78 | 26, cut at its bound after period 40 of 172 |
+| mismatch | 3 | 75 | 26, cut at its bound after period 20 or 40 |
+| quantizer | 11 | 71 | 8 |
+| wake | 6 | 63 | 11 |
+| chain | 11 | 57 | 5 |
+| wake_states | 3 | 43 | 14 |
+| wake_glitch | 3 | 35 | 12 |
+| the other eight benches | 34 | 14 | 1 |
+
+Mismatch sample 3 met the only simulator stops. Its -1 g case stopped with 'Timestep too small' at
+1.54 us and its +1 g case at 38.55 us (at VCM), and both were rerun at 1 ns with chgtol 1e-16 C and trtol 2,
+still in progress at the bound. No deck of the block benches stopped.
