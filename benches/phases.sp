@@ -7,7 +7,10 @@
 .include ../cells/phases.spice
 
 .param vdd=1.2 vddh=3.3
-.options reltol=1e-4 method=gear klu
+* Set chgtol to 1e-15 C so that the truncation-error control acts on femtofarad nodes. With the default
+* the step stayed at 2 ns while the D_S comparator crept into the sense-phase latch, and at ss, 85 C the
+* run stopped there.
+.options reltol=1e-4 method=gear klu chgtol=1e-15
 
 * supplies, the phase generator on its own ammeter
 VDD vdd 0 {vdd}

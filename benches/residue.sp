@@ -10,7 +10,9 @@ omegaxl charge amplifier reset residue
 .include ../cells/quantizer.spice
 .include ../cells/core.spice
 .param vdd=1.2 vddh=3.3
-.options reltol=1e-4 method=gear
+* Set chgtol to 1e-15 C so that the truncation-error control acts on the phase generator's femtofarad
+* nodes. With the default the run stopped at the D_S edge at ff, 85 C and 1.08 V.
+.options reltol=1e-4 method=gear chgtol=1e-15
 
 * One front end: sensor, amplifier, CDS and core. The charge step lands on the mass as
 * the reset opens, where the reset noise of the mass node is sampled.
@@ -46,12 +48,14 @@ XCORE VDD 0 EN VCM ILD IQ XP XN FW STB YP YN D D_N core
 .ends channel
 
 * supplies, clock and enable
-VDD vdd 0 {vdd}
+* Ramp VDD and VCM up from zero, because with EN low the lead's Cb plates have no DC path but the
+* leakage of one off switch each, and the powered operating point failed at ss, 85 C and at ff, -40 C.
+VDD vdd 0 pwl(0 0 100n {vdd})
 VCLK clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 RCLK clk_source clk 50
 VENS en_source 0 pwl(0 0 0.2u 0 0.202u {vdd})
 REN en_source en 50
-VCMS vcm_source 0 0.6
+VCMS vcm_source 0 pwl(0 0 100n 0.6)
 RCM vcm_source vcm 1k
 
 * bias and the real phase generator, one bias block for each front end

@@ -46,7 +46,7 @@ named. Rows that are not met or not measured stand in `signoff/pending` with the
 | OK before the bias reaches a quarter of its current | at most 10 % of VDD | 0.17 % | startup, ss_cold |
 | Enable to ready at 1.32 V and -40 C | at most 10 us | 6.25 us | wake, ss_cold at 1.32 V, VDDH 3.6 V and -40 C |
 | Common-mode error from preset CMFB states (review R6) | at most 10 mV | 5.16 mV | wake_states, ss_cold |
-| Reset residue at the first sample (review R3) | at most 1 % | 0.91 % | residue, ff_hot |
+| Reset residue at the first sample (review R3) | at most 1 % | 0.92 % | residue, ff_hot |
 | Mass tie leakage (review R5) | at most 20 pA | 0.029 pA at tt outside sign-off; not measured at ff_hot | channel |
 | Largest voltage on a high-voltage device (review R9) | at most 3.3 V | 3.17 V | drivers, ff_hot |
 | Electrodes while VDD is missing (review R10) | at most 10 mV | 0.0030 mV | powerup, ss_cold |

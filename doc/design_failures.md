@@ -72,6 +72,19 @@ midpoint. It now reads y as the strobe starts to rise.
 0/0 during source stepping, and the floating plates left nodes with no DC path. The block benches use {vdd}
 and a 1 TOhm shunt on every node, and the top-level benches start from unpowered supplies.
 
+**The residue deck found no operating point at ss, 1.08 V and 85 C, nor at ff, 1.32 V and -40 C.** Gmin and
+source stepping failed, and then the transient operating point stopped with 'Timestep too small', so the noise
+bench failed at both corners as well. With EN low the lead's Cb plates (HOLDP, HOLDN) reach DC only through
+the leakage of their open track switch. A 1 TOhm resistor on those two nodes alone let gmin stepping converge
+at both corners, while one on XP and XN, the CDS nodes, the virtual grounds, YP and YN or D and D_N did not.
+The deck now ramps VDD and VCM up from zero in 100 ns, as the top-level benches do. That moved the run at ff,
+1.08 V and 85 C onto a stop at the D_S edge (1.753 us), so the deck also sets chgtol 1e-15 C, as the phases
+deck does. The residue bench then runs at all eleven corners and reads 1.08 % at ss, 1.08 V and 85 C and
+0.67 % at ff, 1.32 V and -40 C, and the noise bench reads 0.0471 and 0.0384 aF/rtHz there (scratch runs at
+crossed corners). At tt, ss_cold and ff_hot the residue row reads 0.68, 0.84 and 0.92 % against 0.68, 0.78
+and 0.92 % before. The ss_cold figure moved because in the third period the output common mode and the mass
+still sit about 10 mV apart after the two starts.
+
 **The quantizer did not decide at ss_cold with a -50 mV supply step.** The preamplifier output sat below the
 latch's input threshold. The preamplifier drop was lowered (8 uA tail, 85 kOhm loads, wider inputs).
 
@@ -93,6 +106,18 @@ bleed holds the diode, and the slow input now sits next to the NOR's output.
 
 **The threshold taps moved 25 mV between half-periods.** The comparators kicked the divider taps. A 490 fF MIM
 on each tap holds them.
+
+**The phases bench stopped at ss, 1.08 V and 85 C.** It stopped with 'Timestep too small' at 8.864 us, 364 ns
+after CLK fell, at the D_S event. With every node saved over the last 150 ns, the step sat at 2 ns while the
+D_S comparator output KS crept from 0.07 to 0.66 V in 60 ns, and the sense-phase latch flipped part-way up that
+edge. The step then fell to 1.1, 0.2 and 0.4 ns, and no shorter step converged. The comparator takes 32 to 48
+ns from its tap crossing to SNS at all six corners traced, and at this corner the block still holds a 7.1 ns
+ordering margin and 0.3 ns of D_S mismatch, so the cause is the deck's default chgtol, under which no
+femtofarad node shortens the step. The phases deck now sets chgtol 1e-15 C, as the chain, channel and wake
+decks do, and runs at all eleven corners. Its figures move by less than 0.1 ns, and a period takes 1138
+accepted timepoints at tt instead of 868. Two inverters between KS and the latch foot, with the sense tap
+raised 14 mV so that SNS still followed S1 by 10.8 ns at tt, ran this corner but stopped at sf and -40 C (6.288
+us, D_S edge), so the block keeps its form.
 
 ## Bias and drivers
 

@@ -112,16 +112,18 @@ rppd-MIM stages read by gates, and the outputs are slew-limited gates.
 
 | Figure (bench `phases`, schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| D_F after CLK rising / falling | 30.53 / 29.17 ns | 36.90 / 35.73 ns | 25.17 / 23.96 ns |
-| D_S after CLK rising / falling | 276.19 / 275.87 ns | 325.86 / 325.62 ns | 227.79 / 227.54 ns |
-| Reset opens / first sample, after CLK rising | 52.3 / 266.6 ns | 63.3 / 313.3 ns | 42.8 / 221.8 ns |
-| Second sample / reset closes / strobe, after CLK falling | 0.62 / 5.73 / 11.6 ns | 1.05 / 9.57 / 18.1 ns | 0.44 / 3.87 / 8.5 ns |
-| Smallest ordering margin | 5.03 ns | 7.38 ns | 3.37 ns |
-| Power | 14.3 uW | 9.9 uW | 20.9 uW |
-| Accepted timepoints a period, block alone | 864 | 828 | 885 |
+| D_F after CLK rising / falling | 30.57 / 29.27 ns | 36.94 / 35.80 ns | 25.20 / 24.00 ns |
+| D_S after CLK rising / falling | 296.20 / 295.85 ns | 349.34 / 349.03 ns | 244.39 / 244.12 ns |
+| Reset opens / first sample, after CLK rising | 52.3 / 285.8 ns | 63.3 / 335.7 ns | 42.8 / 237.8 ns |
+| Second sample / reset closes / strobe, after CLK falling | 0.63 / 5.74 / 11.6 ns | 1.06 / 9.59 / 18.2 ns | 0.44 / 3.87 / 8.5 ns |
+| Smallest ordering margin | 5.04 ns | 7.39 ns | 3.37 ns |
+| Power | 14.3 uW | 9.9 uW | 21.0 uW |
+| Accepted timepoints a period, block alone | 1138 | 1110 | 1127 |
 
-The block has 94 transistors against the plan's 80, and the strobe comes at CLK falling + 18.1 ns at ss_cold
-against the table's 15 ns, which still leaves the bit 17.6 ns before the force window opens.
+The block has 94 transistors against the plan's 80, and the strobe comes at CLK falling + 18.2 ns at ss_cold
+against the table's 15 ns, which still leaves the bit 17.6 ns before the force window opens. The bench runs
+with chgtol 1e-15 C, which costs about 30 % more timepoints than ngspice's default but lets the step shrink
+ahead of the D_S comparator's slow edge.
 
 ## Drivers
 
