@@ -18,7 +18,9 @@ Gain chain from mass charge to the quantizer
 .param vdd=1.2 vddh=3.3
 
 * supply, clock and enable
-VDD vdd 0 {vdd}
+* Ramp VDD and VCM up from zero, because with EN low the lead's virtual grounds and Cb plates have no
+* DC path but off switches, and the powered operating point failed at sf process and -40 C.
+VDD vdd 0 pwl(0 0 50n {vdd})
 VMC vdd vdd_core 0
 VCLK clk_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 RCLK clk_src clk 50
@@ -26,7 +28,7 @@ VEN en_src 0 pwl(0 0 100n 0 102n {vdd})
 REN en_src en 50
 
 * common-mode reference through its source resistance, on-chip decoupling
-VCM vcm_src 0 0.6
+VCM vcm_src 0 pwl(0 0 50n 0.6)
 RCM vcm_src vcm 1k
 XDCM vcm 0 cap_cmim w=36u l=36u
 XWVCM vcm 0 cparasitic c=40f

@@ -70,6 +70,11 @@ design notes (Channel simulation) give the runs. Until the channel is cheaper to
 the active power, the mass leak and the channel's cost row stand in `signoff/pending`. The ripple shift stands
 there because it fails at tt.
 
+Each block's shortest bench was also run once outside CI at eight crossed corners, such as slow process
+with the highest supply at -40 C or fast process with the lowest supply at 85 C (design notes, Crossed
+corners). The cases that failed there are kept as rows at a locked corner with its supply or temperature set,
+and stand in `signoff/pending` until they are mended, or are listed there where no row can set them.
+
 ## Use
 
 DOUT is read at the rising edge of CLK, and the bitstream counts from 60 periods after READY, where the

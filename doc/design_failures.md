@@ -42,6 +42,18 @@ sense edge until it got 5 fF of wiring.
 The deck now sets chgtol 1e-15 C. KLU in that deck left 0.1 mV steps on the held lead inputs at ff_hot and
 moved b, so the chain deck keeps ngspice's Sparse solver.
 
+**The CDS gain and the reset residue fail at 85 C with the lowest supply.** This failure is open.
+Crossed-corner runs on the netlists of commit 2d411a3 read a CDS gain of 0.437 at ss, 1.08 V and 85 C and 0.408
+at ff, 1.08 V and 85 C (chain bench, bound 0.6), against 0.604 to 0.755 at the three corners. The charge
+amplifier's output per mass charge falls to about two thirds of its tt value there, while the CDS divider stays
+at 0.69. The residue deck, once it started from unpowered supplies, read 1.08 % and 2.17 % at the same two
+crossings and 1.44 % at ss, 1.08 V and -40 C with bcs passives (bound 1 %), and at ff, 1.08 V and 85 C the
+response to the test charge was half its size elsewhere. The cause is not traced yet. The chain bench at ss,
+1.08 V and -40 C with bcs passives also read 4.38 tau from the reset opening to the first sample (bound 4.6),
+since the bcs passives shorten D_S while the slow clamped settling stays. The hot cases are kept as the rows
+cds_gain_slow_hot, cds_gain_fast_low, reset_residue_slow_hot and reset_residue_fast_low, and the case with bcs
+passives is listed in `signoff/pending`, since no row can set the passives apart from the process corner.
+
 ## Lead and quantizer
 
 **The lead's common mode oscillated near 31 MHz while holding.** The CMFB drove large PMOS sources whose gates
@@ -64,6 +76,18 @@ degrees. The ratio is now 22 (9 + 13 units over one), which reads 19.7 to 20.5.
 
 **The auto-zero loop had 52 degrees of phase margin.** The resistance of a 0.3 um switch against the virtual
 ground added a pole. A 1 um switch gives 74 degrees at tt and 60.5 at ss_cold.
+
+**The auto-zero loop loses its phase margin at slow process and 1.32 V.** This failure is open. A
+crossed-corner run of the `loopgain` bench at ss, 1.32 V and -40 C with wcs passives read 49.4 degrees, and 57.0
+at ss, 1.08 V and -40 C with bcs passives. The chain bench at ss, 1.32 V and -40 C read b = 0.571 against its
+0.58 bound. The 1 um PMOS switch that closes the unity feedback passes 0.6 V from a well on VDD, so its
+threshold rises with VDD and its resistance adds a pole in the loop. A transmission gate (a 2 um PMOS with a
+0.5 um NMOS on ZERO) read 73.5 degrees at ss_cold, 85.9 at ss, 1.32 V and -40 C and 69.9 with bcs passives,
+with A, b and c inside their rows at the three corners. In the chain bench's eight mismatch samples, though, the lead
+offset reached 12.1 mV against the 10 mV bound (sample 5), which the larger switches' unmatched charge
+injection onto the virtual grounds would explain, though this was not traced. That attempt was taken out again. The case is kept as the rows amp_phase_margin_slow_high and
+lead_zero_slow_high. The chain deck now ramps VDD and VCM from zero, because its powered operating point failed
+at sf process and -40 C.
 
 **The strobe's kickback inflated the measured A by 17 to 20 %.** The chain bench read y at the strobe's
 midpoint. It now reads y as the strobe starts to rise.
@@ -208,6 +232,13 @@ the design notes (Channel simulation).
 Scratch copies of both runs reached their ends with a 1 ns largest step, with Sparse in place of KLU, and with
 chgtol 1e-16 C and trtol 2. The last took about 1.7 times the wall time of the others, so the deck holds its
 step to 1 ns.
+
+**The wake deck stops at slow process and 85 C.** This failure is open. At ss, 1.08 V and 85 C the `wake`
+run stops with 'Timestep too small' at a rising clock edge at 2.25 us, with KLU, chgtol 1e-15 C and a 1 ns
+largest step. Scratch copies reached READY at 6.25 us with chgtol 1e-16 C, with a 0.5 ns step, and with
+ngspice's own sparse solver in place of KLU. With the sparse solver, though, the run at ss, 1.32 V and -40 C
+stopped at a clock edge at 5.25 us, so the deck keeps KLU. The other two settings were not run at the other
+corners. The case is kept as the row wake_time_slow_hot.
 
 **The channel bench overstated its timepoints.** It read ngspice's 'Transient timepoints', which counts every
 timepoint tried, so the 28 % that the truncation-error test rejects were counted with the accepted ones. The

@@ -290,6 +290,48 @@ the force level shifter, and each minimum-size gate adds its own burst), as well
 cost of each timepoint. The bench now counts accepted timepoints (the rows of its record), where it had counted
 every timepoint tried, rejected ones included.
 
+## Crossed corners
+
+The three locked corners pair slow transistors with cold, low supplies and slow passives, and fast transistors
+with hot, high supplies and fast passives. Each block's shortest bench was run once outside CI, on the netlists
+of commit 2d411a3, at eight crossings that the specification's ranges allow:
+
+| Crossing | Process | VDD | Temperature | VDDH | Passives |
+|---|---|---|---|---|---|
+| slow, cold, high supply | ss | 1.32 V | -40 C | 3.6 V | wcs |
+| slow, hot | ss | 1.08 V | 85 C | 3.0 V | wcs |
+| fast, hot, low supply | ff | 1.08 V | 85 C | 3.0 V | bcs |
+| fast, cold | ff | 1.32 V | -40 C | 3.6 V | bcs |
+| slow transistors, fast passives | ss | 1.08 V | -40 C | 3.0 V | bcs |
+| fast transistors, slow passives | ff | 1.32 V | 85 C | 3.6 V | wcs |
+| slow NMOS, fast PMOS | sf | 1.08 V | -40 C | 3.0 V | typical |
+| fast NMOS, slow PMOS | fs | 1.08 V | -40 C | 3.0 V | typical |
+
+The benches were startup, powerdown, phases, residue, loopgain, drivers, powerup, noise, quantizer, chain and
+wake, through `signoff sim` with these corners added to a scratch copy of the configuration. The quantizer
+(overdrive at most 0.049 mV), the bias start-up and OK rows, power-down (at most 1.14 uA), the electrodes with
+VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did not:
+
+| Bench | Crossing | Figure | Now |
+|---|---|---|---|
+| loopgain | slow, cold, high supply | auto-zero loop 49.4 deg | open, row amp_phase_margin_slow_high |
+| loopgain | slow transistors, fast passives | auto-zero loop 57.0 deg | open, listed |
+| chain | slow, cold, high supply | b = 0.571 | open, row lead_zero_slow_high |
+| chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | open, rows cds_gain_slow_hot and cds_gain_fast_low |
+| chain | slow transistors, fast passives | reset to first sample 4.38 tau | open, listed |
+| chain | slow NMOS, fast PMOS | no operating point | deck starts from unpowered supplies |
+| residue | slow, hot / fast, cold | no operating point | deck starts from unpowered supplies |
+| residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | open, rows reset_residue_slow_hot and reset_residue_fast_low |
+| residue | slow transistors, fast passives | 1.44 % after the deck fix | open, listed |
+| noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0471 / 0.0384 aF/rtHz |
+| phases | slow, hot | stopped at 8.86 us | deck sets chgtol 1e-15 C |
+| wake | slow, hot | stopped at 2.25 us | open, row wake_time_slow_hot |
+| drivers | slow, hot | electrode settling 11.8 ns | open, listed |
+
+Design failures (Charge amplifier, Lead and quantizer, Phase generator, Whole-channel simulation) give the
+causes. A row can set the supplies and the temperature at a locked corner but not the passives, so the cases
+with bcs passives at slow process stand in `signoff/pending` as listed items.
+
 ## Continuous integration
 
 The CI of commit d7bd049 (`.ci/run` on a clean clone with an empty HOME) took 5140 s of wall time on 8 cores,
