@@ -61,14 +61,14 @@ XCFP PLATEP VGP cap_cmim w=1.14u l=1.14u                   ; one unit, the small
 XCFN PLATEN VGN cap_cmim w=1.14u l=1.14u                   ; matches XCFP
 
 * track: Cb and CF in the signal path
-XSHP HOLDP TRACK_N XP VDD sg13_lv_pmos w=0.3u l=0.13u      ; small, its opening charge stays on Cb as offset
-XSHN HOLDN TRACK_N XN VDD sg13_lv_pmos w=0.3u l=0.13u      ; matches XSHP
+XSHP HOLDP TRACK_N XP VCM sg13_lv_pmos w=0.3u l=0.13u      ; small, its opening charge stays on Cb as offset, well on VCM so Cb still tracks at 1.32 V
+XSHN HOLDN TRACK_N XN VCM sg13_lv_pmos w=0.3u l=0.13u      ; matches XSHP
 XSFP PLATEP TRACK_N YN VDD sg13_lv_pmos w=0.6u l=0.13u     ; inside the feedback loop, its charge is harmless
 XSFN PLATEN TRACK_N YP VDD sg13_lv_pmos w=0.6u l=0.13u     ; matches XSFP
 
 * auto-zero: unity feedback, CF output plate and XP to VCM
-XSZP VGP ZERO_N YN VDD sg13_lv_pmos w=1u l=0.13u           ; its resistance sets a pole in the unity-feedback loop, 1 um keeps 60 degrees
-XSZN VGN ZERO_N YP VDD sg13_lv_pmos w=1u l=0.13u           ; matches XSZP
+XSZP VGP ZERO_N YN VCM sg13_lv_pmos w=1u l=0.13u            ; well on VCM, so its resistance does not rise with VDD through the body effect
+XSZN VGN ZERO_N YP VCM sg13_lv_pmos w=1u l=0.13u            ; matches XSZP
 XSRP PLATEP ZERO_LATE_N VCM VDD sg13_lv_pmos w=0.3u l=0.13u ; opens after the virtual ground, its charge is harmless
 XSRN PLATEN ZERO_LATE_N VCM VDD sg13_lv_pmos w=0.3u l=0.13u ; matches XSRP
 XSXP XP ZERO_LATE_N VCM VDD sg13_lv_pmos w=0.3u l=0.13u    ; clears Cin's memory, 19 fF within the force half

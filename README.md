@@ -40,7 +40,7 @@ named. Rows that are not met or not measured stand in `signoff/pending` with the
 | Bias error at ready | at most 2 % | 0.0001 % | wake, ss_cold |
 | Common-mode error at ready | at most 10 mV | 5.34 mV | wake, ss_cold |
 | Power-down current | at most 2 uA | 1.14 uA | powerdown, ff_hot |
-| Phase margin of every feedback loop | at least 60 deg | 60.5 deg | loopgain, ss_cold |
+| Phase margin of every feedback loop | at least 60 deg | 62.2 deg, the charge amplifier's reset loop | loopgain, ss_cold |
 | Bias start-up | at most 10 us | 1.66 us | startup, ss_cold |
 | OK after start-up, at 1.08 and 1.32 V and -40 and 85 C | at least 90 % of VDD | 99.999 % | startup, ff_hot at 1.08 V |
 | OK before the bias reaches a quarter of its current | at most 10 % of VDD | 0.17 % | startup, ss_cold |

@@ -77,17 +77,34 @@ degrees. The ratio is now 22 (9 + 13 units over one), which reads 19.7 to 20.5.
 **The auto-zero loop had 52 degrees of phase margin.** The resistance of a 0.3 um switch against the virtual
 ground added a pole. A 1 um switch gives 74 degrees at tt and 60.5 at ss_cold.
 
-**The auto-zero loop loses its phase margin at slow process and 1.32 V.** This failure is open. A
-crossed-corner run of the `loopgain` bench at ss, 1.32 V and -40 C with wcs passives read 49.4 degrees, and 57.0
-at ss, 1.08 V and -40 C with bcs passives. The chain bench at ss, 1.32 V and -40 C read b = 0.571 against its
-0.58 bound. The 1 um PMOS switch that closes the unity feedback passes 0.6 V from a well on VDD, so its
-threshold rises with VDD and its resistance adds a pole in the loop. A transmission gate (a 2 um PMOS with a
-0.5 um NMOS on ZERO) read 73.5 degrees at ss_cold, 85.9 at ss, 1.32 V and -40 C and 69.9 with bcs passives,
-with A, b and c inside their rows at the three corners. In the chain bench's eight mismatch samples, though, the lead
-offset reached 12.1 mV against the 10 mV bound (sample 5), which the larger switches' unmatched charge
-injection onto the virtual grounds would explain, though this was not traced. That attempt was taken out again. The case is kept as the rows amp_phase_margin_slow_high and
-lead_zero_slow_high. The chain deck now ramps VDD and VCM from zero, because its powered operating point failed
-at sf process and -40 C.
+**The auto-zero loop lost its phase margin at slow process and 1.32 V.** A crossed-corner run of the `loopgain`
+bench at ss, 1.32 V and -40 C with wcs passives read 49.4 degrees, and 57.0 at ss, 1.08 V and -40 C with bcs
+passives. The 1 um PMOS switch that closes the unity feedback passes 0.6 V from a well on VDD, so its threshold
+rises with VDD through the body effect and its resistance adds a pole in the loop. A transmission gate (a 2 um
+PMOS with a 0.5 um NMOS on ZERO) read 73.5 degrees at ss_cold, 85.9 at ss, 1.32 V and -40 C and 69.9 with bcs
+passives, but in the chain bench's eight mismatch samples the lead offset reached 12.1 mV against the 10 mV bound
+(sample 5), so it was taken out. The switch now keeps its 1 um PMOS with the well on VCM. The auto-zero loop
+then reads 79.1 degrees at ss_cold, 81.8 at ss, 1.32 V and -40 C and 75.5 with bcs passives, and the lead
+offset in the eight mismatch samples stays within -1.3 to 5.9 mV (loopgain and chain benches on this commit's
+netlists, crossings through a scratch copy of the configuration).
+
+**b falls to 0.576 at slow process and 1.32 V.** This failure is open, and the attempts are recorded here. The
+chain bench at ss, 1.32 V and -40 C read b = 0.571 against its 0.58 bound (row lead_zero_slow_high). The
+waveforms show why. At ss the CDS output reaches XP only about 100 ns before the strobe (200 ns at tt), and the
+tracking loop crosses over near 2.4 MHz, so YP - YN still moves by 2 to 3 mV in the last 20 ns before the strobe
+in periods that follow a large y of the same sign. The fit of y[n] = A x[n] - A b x[n-1] + c y[n-1] then leaves
+2.8 mV of residual at ss, 1.32 V against 0.15 mV at tt, and part of the lag lands in b and c. These were tried:
+
+| Attempt | b at ss, 1.32 V, -40 C | Cost |
+|---|---|---|
+| auto-zero switch on a VCM well | 0.571 | none |
+| track switches on Cb's plate on a VCM well as well | 0.576 | A at that crossing 21.07 (19.98 before) |
+| the clear switches of XP and of CF's plate on a VCM well too | 0.576 | none, and no gain either |
+| twice the lead amplifier's current (12 uA tail) | 0.584 | the tracking loop's phase margin fell to 58.9 degrees at ss_cold and 55.6 at ss, 1.32 V |
+
+The second is kept and the third was taken out again. Doubling the current moved the tracking loop's crossover onto its second pole, so it was
+taken out. A mend needs a longer tracking window at ss or a lead amplifier with a second pole far above twice
+the present crossover.
 
 **The strobe's kickback inflated the measured A by 17 to 20 %.** The chain bench read y at the strobe's
 midpoint. It now reads y as the strobe starts to rise.

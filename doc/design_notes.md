@@ -95,8 +95,12 @@ on the parasitics at XP, which is what made b collapse in the first cut. The uni
 crosses over near 2.4 MHz. A small gate block inside the lead turns FW and EN into non-overlapping tracking and
 auto-zero phases, and LD and LD_N from the phase generator now drive only their wire load.
 
-The phase margin of the lead stage, worst of tracking, holding and auto-zero, differential and common mode, is
-73.5 degrees at tt, 60.5 at ss_cold (the auto-zero loop) and 75.8 at ff_hot (bench `loopgain`, lead deck). The
+The switch that closes the auto-zero feedback (XSZP, XSZN) and the track switch on Cb's plate (XSHP, XSHN) have
+their wells on VCM rather than VDD. They pass 0.6 V, so a well on VDD raised their thresholds through the body
+effect by more at 1.32 V than at 1.08 V, and the switch resistance added a pole to the auto-zero loop. The phase
+margin of the lead stage, worst of tracking, holding and auto-zero, differential and common mode, is 73.5 degrees
+at tt, 72.0 at ss_cold and 75.8 at ff_hot, all in the tracking loop, and the auto-zero loop has 79.1 at ss_cold
+(bench `loopgain`, lead deck, on this commit's netlists). The
 quantizer bench on the new core reads an overdrive of 0.026 mV at tt, which is the search's floor and is now
 reported as the search step.
 
@@ -314,9 +318,9 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 
 | Bench | Crossing | Figure | Now |
 |---|---|---|---|
-| loopgain | slow, cold, high supply | auto-zero loop 49.4 deg | open, row amp_phase_margin_slow_high |
-| loopgain | slow transistors, fast passives | auto-zero loop 57.0 deg | open, listed |
-| chain | slow, cold, high supply | b = 0.571 | open, row lead_zero_slow_high |
+| loopgain | slow, cold, high supply | auto-zero loop 49.4 deg | switch well on VCM, 81.8 deg, row amp_phase_margin_slow_high |
+| loopgain | slow transistors, fast passives | auto-zero loop 57.0 deg | switch well on VCM, 75.5 deg |
+| chain | slow, cold, high supply | b = 0.571 | 0.576 after the well change, open, row lead_zero_slow_high |
 | chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | open, rows cds_gain_slow_hot and cds_gain_fast_low |
 | chain | slow transistors, fast passives | reset to first sample 4.38 tau | open, listed |
 | chain | slow NMOS, fast PMOS | no operating point | deck starts from unpowered supplies |
