@@ -42,17 +42,63 @@ sense edge until it got 5 fF of wiring.
 The deck now sets chgtol 1e-15 C. KLU in that deck left 0.1 mV steps on the held lead inputs at ff_hot and
 moved b, so the chain deck keeps ngspice's Sparse solver.
 
-**The CDS gain and the reset residue fail at 85 C with the lowest supply.** This failure is open.
-Crossed-corner runs on the netlists of commit 2d411a3 read a CDS gain of 0.437 at ss, 1.08 V and 85 C and 0.408
-at ff, 1.08 V and 85 C (chain bench, bound 0.6), against 0.604 to 0.755 at the three corners. The charge
-amplifier's output per mass charge falls to about two thirds of its tt value there, while the CDS divider stays
-at 0.69. The residue deck, once it started from unpowered supplies, read 1.08 % and 2.17 % at the same two
-crossings and 1.44 % at ss, 1.08 V and -40 C with bcs passives (bound 1 %), and at ff, 1.08 V and 85 C the
-response to the test charge was half its size elsewhere. The cause is not traced yet. The chain bench at ss,
-1.08 V and -40 C with bcs passives also read 4.38 tau from the reset opening to the first sample (bound 4.6),
-since the bcs passives shorten D_S while the slow clamped settling stays. The hot cases are kept as the rows
-cds_gain_slow_hot, cds_gain_fast_low, reset_residue_slow_hot and reset_residue_fast_low, and the case with bcs
-passives is listed in `signoff/pending`, since no row can set the passives apart from the process corner.
+**The CDS gain and the reset residue fail at 85 C with the lowest supply.** This failure is open, and its
+cause is traced. Crossed-corner runs read a CDS gain of 0.437 at ss, 1.08 V and 85 C and 0.408 at ff, 1.08 V
+and 85 C (chain bench, bound 0.6), and a residue of 1.08 % and 2.17 % there (residue bench, bound 1 %). The
+upper half of the output stack does not fit into 1.08 V. The fold nodes sit 0.34 to 0.36 V below VDD, which is
+the drop of XRPC and XRPH times a reference current that grows at 85 C, and the output cascodes XMCA and XMCB
+need 0.17 to 0.18 V there. The top of the output range is therefore 0.55 to 0.57 V, while the outputs rest
+at 0.57 to 0.59 V in reset. When the reset opens, the output common mode rises by another 38 mV at ss and
+62 mV at ff. In the sense phase CMC floats, held only by XCCP and XCCN (5 fF each) against about 40 fF of
+sink gates, so the few millivolts by which the reset edge moves CMC come back as about five times that on the
+outputs.
+The residue deck's transient at both crossings, with the operating point of every OTA device saved, shows
+this:
+
+| Device (margin vds - vdsat) | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C | tt | ss_cold |
+|---|---|---|---|---|
+| XMCA, XMCB in reset | -22, -11 mV | -15, -15 mV | +124, +125 mV | +96, +97 mV |
+| XMCB in the sense phase, with the test charge | -93 mV | -100 mV | +2 mV | -21 mV |
+| XMFA in the sense phase | +107 mV | +105 mV | +139 mV | +111 mV |
+| XMSA in the sense phase | +57 mV | +7 mV | +90 mV | +180 mV |
+| XMIA in the sense phase | +58 mV | +19 mV | +159 mV | +219 mV |
+| Tail current from the bias block | 72 uA | 99 uA | 73 uA | 48 uA |
+
+Nothing leaks at 85 C. MASS and DUMMY hold within 0.1 mV over the sense phase at both crossings. The
+`loopgain` bench does not show the fault, because it biases the amplifier from an ideal 4 uA source and holds
+CMC at its reset value, and its sense-phase figure (11.3 dB at ss and 85 C) is read at 100 kHz. In its
+operating point XMPI, the current source of the VBIC reference, sits about 90 mV inside triode at ss, and
+XMPBC in the VBN replica 42 mV at ss and 85 C.
+
+The mends below were tried on scratch copies of the chain and residue decks (netlists of commit 914ffa7,
+except where a `signoff sim` run is named). XRPC and XRPH at 0.8 of their length put the fold nodes about
+0.27 V below VDD and leave XMFA 50 to 55 mV of margin at 85 C. None holds every row, so the cell is unchanged.
+
+| Change | CDS gain, ss 85 C / ff 1.08 V | Residue, ss 85 C / ff 1.08 V | Reset opening to first sample, ss_cold / ff_hot |
+|---|---|---|---|
+| none | 0.437 / 0.408 | 1.08 / 2.17 % | 4.77 / 4.91 tau |
+| XCCP and XCCN at 20 fF | not run | not run / 0.88 % | not run |
+| XRPC and XRPH at 0.8 | not run | not run / 1.41 % | not run |
+| Top-plate switches of the CMFB at 1 um | not run | not run / 1.49 % | not run |
+| XRPC and XRPH at 0.8, XCCP and XCCN at 10 fF | 0.576 / 0.659 | 0.60 / 0.92 % | 4.56 / 4.65 tau |
+| The same with XCCP and XCCN at 20 fF | not run | 0.68 / 0.95 % | not run |
+| The same with XMCA and XMCB at 16 um | 0.580 / not run | not run | not run |
+| XRPC and XRPH at 0.8, XMSA and XMSB at 0.5/1 um | 0.548 / not run | 0.63 / 0.87 % | 4.74 tau / not run |
+
+The chain figures of the row with 10 fF sense capacitors come from `signoff sim signoff/omegaxl.toml chain
+--corner ss_cold --samples 0` and `--corner ff_hot --samples 0` with the change applied, so each of those runs
+also ran the row's 85 C or 1.08 V case. It mends both residues and the CDS gain at ff, 1.08 V and 85 C, but
+the larger sense capacitors load the clamped settling, and the reset margin at ss_cold falls below its 4.6 tau. Smaller
+sink gates cut the common-mode rise without that load, keep the reset margin and mend both residues. Their
+flicker noise, the loop gains and the mismatch rows were not run. Neither change lifts the CDS gain at ss and
+85 C to 0.6. With wcs capacitors the ideal CDS gain there is about 0.63, so the sense loop needs a gain of
+about 16, while the amplifier's gain in the transient is about 1300, a loop gain near 7. The fold node's
+conductance (XMFA at 54 mV of margin, and the input cascode) and XMCA's intrinsic gain of 28 set it. A fold
+source with less vdsat at the same current needs its PREF mirror resized with it, since a larger multiplier
+on XMFA alone doubles the fold current (a chain run with m=22 read a CDS gain of 0.004). The chain bench at
+ss, 1.08 V and -40 C with bcs passives (4.38 tau from the reset opening to the first sample, bound 4.6) was
+not rerun. The hot cases stay as the rows cds_gain_slow_hot, cds_gain_fast_low, reset_residue_slow_hot and
+reset_residue_fast_low, and the case with bcs passives stays listed in `signoff/pending`.
 
 ## Lead and quantizer
 

@@ -317,11 +317,11 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 | loopgain | slow, cold, high supply | auto-zero loop 49.4 deg | open, row amp_phase_margin_slow_high |
 | loopgain | slow transistors, fast passives | auto-zero loop 57.0 deg | open, listed |
 | chain | slow, cold, high supply | b = 0.571 | open, row lead_zero_slow_high |
-| chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | open, rows cds_gain_slow_hot and cds_gain_fast_low |
+| chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | open, cause traced, rows cds_gain_slow_hot and cds_gain_fast_low |
 | chain | slow transistors, fast passives | reset to first sample 4.38 tau | open, listed |
 | chain | slow NMOS, fast PMOS | no operating point | deck starts from unpowered supplies |
 | residue | slow, hot / fast, cold | no operating point | deck starts from unpowered supplies |
-| residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | open, rows reset_residue_slow_hot and reset_residue_fast_low |
+| residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | open, cause traced, rows reset_residue_slow_hot and reset_residue_fast_low |
 | residue | slow transistors, fast passives | 1.44 % after the deck fix | open, listed |
 | noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0471 / 0.0384 aF/rtHz |
 | phases | slow, hot | stopped at 8.86 us | deck sets chgtol 1e-15 C |
