@@ -100,6 +100,12 @@ ss, 1.08 V and -40 C with bcs passives (4.38 tau from the reset opening to the f
 not rerun. The hot cases stay as the rows cds_gain_slow_hot, cds_gain_fast_low, reset_residue_slow_hot and
 reset_residue_fast_low, and the case with bcs passives stays listed in `signoff/pending`.
 
+**The loop-gain deck found a false operating point at ss, 1.32 V and 85 C.** The reset copy of the charge
+amplifier settled with its outputs at -0.77 V and CMC at -1.9 V, so its reset loops read -126 dB and had no
+crossover. The deck's inductors and the controlled source that hold CMC let that state satisfy DC. Nodesets on
+the sinks and the tail, besides the outputs, bring the operating point to the working levels there, and the
+figures at tt, ss_cold and ff_hot are unchanged.
+
 ## Lead and quantizer
 
 **The lead's common mode oscillated near 31 MHz while holding.** The CMFB drove large PMOS sources whose gates
@@ -151,12 +157,6 @@ in periods that follow a large y of the same sign. The fit of y[n] = A x[n] - A 
 The second is kept and the third was taken out again. Doubling the current moved the tracking loop's crossover onto its second pole, so it was
 taken out. A mend needs a longer tracking window at ss or a lead amplifier with a second pole far above twice
 the present crossover.
-
-**The loop-gain deck found a false operating point at ss, 1.32 V and 85 C.** The reset copy of the charge
-amplifier settled with its outputs at -0.77 V and CMC at -1.9 V, so its reset loops read -126 dB and had no
-crossover. The deck's inductors and the controlled source that hold CMC let that state satisfy DC. Nodesets on
-the sinks and the tail, besides the outputs, bring the operating point to the working levels there, and the
-figures at tt, ss_cold and ff_hot are unchanged.
 
 **The strobe's kickback inflated the measured A by 17 to 20 %.** The chain bench read y at the strobe's
 midpoint. It now reads y as the strobe starts to rise.
