@@ -361,3 +361,6 @@ each run folder:
 Mismatch sample 3 met the only simulator stops. Its -1 g case stopped with 'Timestep too small' at
 1.54 us and its +1 g case at 38.55 us (at VCM), and both were rerun at 1 ns with chgtol 1e-16 C and trtol 2,
 still in progress at the bound. No deck of the block benches stopped.
+
+The CI of commit 914ffa7 took 4926 s and passed. Other simulations shared the machine for most of
+that run, and its run folders were not kept, so its run-minutes a bench were not read.
