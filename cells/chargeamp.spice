@@ -13,8 +13,8 @@ XMNREF NREF NREF VSS VSS sg13_lv_nmos w=4u l=3u ; tail reference diode, one tail
 XMNOFF NREF EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; parks every NMOS mirror off
 XMPI VBIC PREF VDD VDD sg13_lv_pmos w=1u l=2u ; 1 uA into the input cascode bias
 XMNIB VBIC VBIC VBICR VSS sg13_lv_nmos w=0.5u l=0.3u ; XMIA at its current density
-XRIB VBICR VBICM VSS rppd w=0.5u l=500u ; 255 kOhm, with XRIH puts the input drains about 0.55 V up, rising with temperature as the tail does
-XRIH VBICM VSS VSS rhigh w=0.5u l=79u ; 256 kOhm
+XRIB VBICR VBICM VSS rppd w=0.5u l=500u ; 255 kOhm, with XRIH puts the input drains about 0.55 V up
+XRIH VBICM VSS VSS rhigh w=0.5u l=79u ; 256 kOhm, falls with temperature and offsets part of the reference current's rise
 XMNP VBPC NREF VSS VSS sg13_lv_nmos w=4u l=3u ; 2 uA from the PMOS cascode bias
 XMPCB VBPC VBPC VBPCR VDD sg13_lv_pmos w=2u l=0.5u ; XMCA at its current density
 XRPC VDD VBPCM VSS rppd w=0.5u l=157u ; 80 kOhm, with XRPH keeps the fold nodes about 0.33 V below VDD

@@ -83,22 +83,56 @@ except where a `signoff sim` run is named). XRPC and XRPH at 0.8 of their length
 | XRPC and XRPH at 0.8, XCCP and XCCN at 10 fF | 0.576 / 0.659 | 0.60 / 0.92 % | 4.56 / 4.65 tau |
 | The same with XCCP and XCCN at 20 fF | not run | 0.68 / 0.95 % | not run |
 | The same with XMCA and XMCB at 16 um | 0.580 / not run | not run | not run |
-| XRPC and XRPH at 0.8, XMSA and XMSB at 0.5/1 um | 0.548 / not run | 0.63 / 0.87 % | 4.74 tau / not run |
+| XRPC and XRPH at 0.8, XMSA and XMSB at 0.5/1 um | 0.548 / 0.657 | 0.63 / 0.87 % | 4.74 / 4.76 tau |
 
 The chain figures of the row with 10 fF sense capacitors come from `signoff sim signoff/omegaxl.toml chain
 --corner ss_cold --samples 0` and `--corner ff_hot --samples 0` with the change applied, so each of those runs
 also ran the row's 85 C or 1.08 V case. It mends both residues and the CDS gain at ff, 1.08 V and 85 C, but
 the larger sense capacitors load the clamped settling, and the reset margin at ss_cold falls below its 4.6 tau. Smaller
-sink gates cut the common-mode rise without that load, keep the reset margin and mend both residues. Their
-flicker noise, the loop gains and the mismatch rows were not run. Neither change lifts the CDS gain at ss and
+sink gates cut the common-mode rise without that load, keep the reset margin and mend both residues, but they
+upset the operating point of the `loopgain` bench (below). Neither change lifts the CDS gain at ss and
 85 C to 0.6. With wcs capacitors the ideal CDS gain there is about 0.63, so the sense loop needs a gain of
 about 16, while the amplifier's gain in the transient is about 1300, a loop gain near 7. The fold node's
 conductance (XMFA at 54 mV of margin, and the input cascode) and XMCA's intrinsic gain of 28 set it. A fold
 source with less vdsat at the same current needs its PREF mirror resized with it, since a larger multiplier
-on XMFA alone doubles the fold current (a chain run with m=22 read a CDS gain of 0.004). The chain bench at
-ss, 1.08 V and -40 C with bcs passives (4.38 tau from the reset opening to the first sample, bound 4.6) was
-not rerun. The hot cases stay as the rows cds_gain_slow_hot, cds_gain_fast_low, reset_residue_slow_hot and
-reset_residue_fast_low, and the case with bcs passives stays listed in `signoff/pending`.
+on XMFA alone doubles the fold current (a chain run with m=22 read a CDS gain of 0.004).
+
+The smaller sinks were then run through every bench whose rows the change touches, with `signoff sim` on the
+netlists of commit 4f9bbde with the change applied. The chain bench ran at every corner with its eight mismatch
+samples, the residue, loopgain and noise benches at their rows' corners, and the residue, chain and loopgain
+benches at three crossings through the scratch copy of the configuration. The channel, mismatch and wake
+benches were not run. Every row held except amp_phase_margin_slow_high and the two rows that were already
+open, cds_gain_slow_hot and lead_zero_slow_high:
+
+| Row (bound) | tt | ss_cold | ff_hot | ss_cold, 85 C | ff_hot, 1.08 V | ss_cold, 1.32 V | ss, 1.08 V, -40 C, bcs | tt, 8 mismatch samples |
+|---|---|---|---|---|---|---|---|---|
+| Residue (1 %) | 0.69 % | 0.83 % | 0.84 % | 0.63 % | 0.87 % | not run | 0.89 % | not run |
+| CDS gain (0.6) | 0.710 | 0.606 | 0.772 | 0.548 | 0.657 | 0.648 | 0.671 | 0.700 to 0.721 |
+| Reset opening to first sample (4.6 tau) | 4.94 | 4.74 | 4.76 | 5.46 | 5.11 | 5.28 | 4.35 | 4.69 to 5.15 |
+| Sense step to second sample (4 tau) | 5.00 | 5.45 | 6.78 | 5.46 | 7.68 | 7.16 | 6.72 | 4.84 to 5.44 |
+| A (18 to 22) | 20.37 | 19.80 | 20.47 | 18.29 | 19.91 | 21.07 | 20.58 | 20.08 to 20.56 |
+| b (0.58 to 0.62) | 0.596 | 0.593 | 0.596 | 0.615 | 0.597 | 0.576 | 0.593 | 0.592 to 0.600 |
+| c (-0.05 to 0.05) | 0.012 | 0.000 | 0.017 | 0.021 | 0.025 | -0.015 | 0.016 | 0.011 to 0.013 |
+| Offset at YP - YN (10 mV) | 1.55 mV | 0.80 mV | 5.56 mV | 0.64 mV | 2.69 mV | 0.28 mV | 3.36 mV | -2.52 to 5.57 mV |
+| Worst loop phase margin (60 deg) | 66.4 deg | 66.4 deg | 65.3 deg | no figure | 64.2 deg | no figure | 63.4 deg | not run |
+| Noise (0.05 aF/rtHz) | 0.0418 | 0.0329 | 0.0464 | not run | not run | not run | not run | not run |
+
+On this commit's netlists without the change, the noise bench reads 0.0420 at tt and 0.0470 at ff_hot, and
+the worst loop at ss_cold (the charge amplifier's reset loop) 62.2 degrees. The smaller sinks add no noise
+that the bench shows, and they lift that reset loop to 66.4 degrees.
+
+In the `loopgain` bench at ss_cold with VDD at 1.32 V, and at ss, 1.08 V and 85 C, the operating point of the
+sense-phase copy lands on a false state with the outputs near -0.88 V and the tail at 0 V. The sense loops then
+give no figure, the bench stops before the lead's deck, and the row reads as not measured. Either change alone
+finds the normal state at ss_cold with 1.32 V. A scratch copy of the deck that sweeps VDD up from 1.08 V
+reaches the normal state at 1.32 V (outputs at 0.645 V), and from it the loops read 68.3 degrees at worst (the
+reset loop) and the lead's deck 71.5 degrees at worst. The transient benches start from unpowered supplies and
+do not meet the false state. The cell is unchanged until the `loopgain` deck finds its operating point
+reliably.
+
+The case with bcs passives still misses its reset margin (4.35 tau against 4.38 before) and stays listed in
+`signoff/pending`. The hot cases stay as the rows cds_gain_slow_hot, cds_gain_fast_low, reset_residue_slow_hot
+and reset_residue_fast_low.
 
 ## Lead and quantizer
 
