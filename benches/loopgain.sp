@@ -61,7 +61,9 @@ GIC VSS CMC DRIVE_I_CM VSS 1
 * the inductors open every path above a few hertz.
 LDM OUTN MASS 1e12
 LDD OUTP DUMMY 1e12
-ECM CMC_HELD VSS VOL='(V(OUTP)+V(OUTN))/2-V(VCM)+V(VBN)'
+* The held level is kept above 0.2 V, since below it the outputs, CMC and VBN found a false
+* operating point near -0.7 V at ss and 85 C.
+ECM CMC_HELD VSS VOL='max((V(OUTP)+V(OUTN))/2-V(VCM)+V(VBN), 0.2)'
 LCM CMC_HELD CMC 1e12
 .ends loop
 

@@ -17,8 +17,8 @@ XRIB VBICR VBICM VSS rppd w=0.5u l=500u ; 255 kOhm, with XRIH puts the input dra
 XRIH VBICM VSS VSS rhigh w=0.5u l=79u ; 256 kOhm, falls with temperature and offsets part of the reference current's rise
 XMNP VBPC NREF VSS VSS sg13_lv_nmos w=4u l=3u ; 2 uA from the PMOS cascode bias
 XMPCB VBPC VBPC VBPCR VDD sg13_lv_pmos w=2u l=0.5u ; XMCA at its current density
-XRPC VDD VBPCM VSS rppd w=0.5u l=157u ; 80 kOhm, with XRPH keeps the fold nodes about 0.33 V below VDD
-XRPH VBPCM VBPCR VSS rhigh w=0.5u l=26u ; 84 kOhm
+XRPC VDD VBPCM VSS rppd w=0.5u l=126u ; 64 kOhm, with XRPH keeps the fold nodes about 0.27 V below VDD, so the output cascodes stay saturated at 1.08 V and 85 C
+XRPH VBPCM VBPCR VSS rhigh w=0.5u l=21u ; 67 kOhm
 
 * sink replica for the CMFB reference
 XMPB VBNX1 PREF VDD VDD sg13_lv_pmos w=2u l=2u ; 2 uA, a quarter of the output branch
@@ -48,8 +48,8 @@ XMLB BOOSTB PREF VDD VDD sg13_lv_pmos w=0.5u l=2u ; matched to XMLA
 XMDB OUTP BOOSTB SINKB VSS sg13_lv_nmos w=4u l=0.5u ; matched to XMDA
 XWBA BOOSTA VSS cparasitic c=5f ; wire to the cascode gate, since the bare node stalled the solver at a sense edge
 XWBB BOOSTB VSS cparasitic c=5f ; matched to XWBA
-XMSA SINKA CMC VSS VSS sg13_lv_nmos w=1u l=2u ; strong inversion for low noise, gate near VCM so the CMFB preset starts close
-XMSB SINKB CMC VSS VSS sg13_lv_nmos w=1u l=2u ; matched to XMSA
+XMSA SINKA CMC VSS VSS sg13_lv_nmos w=0.5u l=1u ; strong inversion, gate near VCM so the CMFB preset starts close, small gate so the reset edge moves CMC less
+XMSB SINKB CMC VSS VSS sg13_lv_nmos w=0.5u l=1u ; matched to XMSA
 .ends chargeamp_ota
 
 .subckt chargeamp_cmfb VDD VSS EN_N VCM VBN RST RST_N OUTP OUTN CMC
