@@ -9,7 +9,7 @@
 .options reltol=1e-4 method=gear
 
 * drivers with their references and electrode loads
-.subckt drivers_case EN SNS FW BIT vdd_level=1.2 vfb_level=2.635
+.subckt drivers_case EN SNS FW BIT vdd_level={vdd} vfb_level=2.635
 
 * supplies, and VCM and VFB through 1 kOhm
 vlow vdd 0 {vdd_level}
@@ -68,7 +68,7 @@ vrep_pramp rep_fb rep_pgate pwl(0 0 6u 3)
 xrep_p rep_pdrain rep_pgate rep_fb rep_fb sg13_hv_pmos w=8u l=0.5u
 vrep_pi rep_pdrain rep_cm 0
 vrep_nramp rep_ngate rep_cm pwl(0 0 6u 3)
-xrep_n rep_ndrain rep_ngate rep_cm 0 sg13_hv_nmos w=2u l=0.6u
+xrep_n rep_ndrain rep_ngate rep_cm 0 sg13_hv_nmos w=5u l=0.6u
 vrep_ni rep_fb rep_ndrain 0
 
 * normal supplies, VFB at 0 V, and VDD at 0 V with its logic inputs low
@@ -239,269 +239,299 @@ meas tran rail_min min v(xnormal.xdut.drive_rail) from=0.5u to=6u
 meas tran rail_max max v(xnormal.xdut.drive_rail) from=0.5u to=6u
 
 * largest voltage between any two terminals of every HV device, in all three cases
-let hv = vector(262)
-let hv[0] = vecmax(abs(0 - v(bit)))
-let hv[1] = vecmax(abs(0 - v(en)))
-let hv[2] = vecmax(abs(0 - v(fw)))
-let hv[3] = vecmax(abs(0 - v(sns)))
-let hv[4] = vecmax(abs(0 - v(xnormal.fbot)))
-let hv[5] = vecmax(abs(0 - v(xnormal.ftop)))
-let hv[6] = vecmax(abs(0 - v(xnormal.sbot)))
-let hv[7] = vecmax(abs(0 - v(xnormal.stop)))
-let hv[8] = vecmax(abs(0 - v(xnormal.vcm)))
-let hv[9] = vecmax(abs(0 - v(xnormal.xdut.bit_n)))
-let hv[10] = vecmax(abs(0 - v(xnormal.xdut.drive_rail)))
-let hv[11] = vecmax(abs(0 - v(xnormal.xdut.enable_high)))
-let hv[12] = vecmax(abs(0 - v(xnormal.xdut.fbot_active)))
+let hv = vector(292)
+let hv[0] = vecmax(abs(0 - v(en)))
+let hv[1] = vecmax(abs(0 - v(fw)))
+let hv[2] = vecmax(abs(0 - v(xnormal.fbot)))
+let hv[3] = vecmax(abs(0 - v(xnormal.ftop)))
+let hv[4] = vecmax(abs(0 - v(xnormal.sbot)))
+let hv[5] = vecmax(abs(0 - v(xnormal.stop)))
+let hv[6] = vecmax(abs(0 - v(xnormal.vcm)))
+let hv[7] = vecmax(abs(0 - v(xnormal.xdut.bit_buffered)))
+let hv[8] = vecmax(abs(0 - v(xnormal.xdut.bit_n)))
+let hv[9] = vecmax(abs(0 - v(xnormal.xdut.drive_rail)))
+let hv[10] = vecmax(abs(0 - v(xnormal.xdut.enable_high)))
+let hv[11] = vecmax(abs(0 - v(xnormal.xdut.fbot_active)))
+let hv[12] = vecmax(abs(0 - v(xnormal.xdut.fbot_delayed)))
 let hv[13] = vecmax(abs(0 - v(xnormal.xdut.fbot_gate)))
 let hv[14] = vecmax(abs(0 - v(xnormal.xdut.fbot_idle)))
 let hv[15] = vecmax(abs(0 - v(xnormal.xdut.force_enable)))
 let hv[16] = vecmax(abs(0 - v(xnormal.xdut.force_foot)))
 let hv[17] = vecmax(abs(0 - v(xnormal.xdut.ftop_active)))
-let hv[18] = vecmax(abs(0 - v(xnormal.xdut.ftop_gate)))
-let hv[19] = vecmax(abs(0 - v(xnormal.xdut.ftop_idle)))
-let hv[20] = vecmax(abs(0 - v(xnormal.xdut.fw_n)))
-let hv[21] = vecmax(abs(0 - v(xnormal.xdut.park)))
-let hv[22] = vecmax(abs(0 - v(xnormal.xdut.park_weak)))
-let hv[23] = vecmax(abs(0 - v(xnormal.xdut.sense_high)))
-let hv[24] = vecmax(abs(0 - v(xnormal.xdut.sense_low)))
-let hv[25] = vecmax(abs(0 - v(xnormal.xdut.sns_n)))
-let hv[26] = vecmax(abs(0 - v(xnormal.xdut.vcm_gated)))
-let hv[27] = vecmax(abs(v(bit) - v(xnormal.xdut.fbot_idle)))
-let hv[28] = vecmax(abs(v(bit) - v(xnormal.xdut.force_foot)))
-let hv[29] = vecmax(abs(v(bit) - v(xnormal.xdut.ftop_active)))
-let hv[30] = vecmax(abs(v(en) - v(xnormal.xdut.park_weak)))
-let hv[31] = vecmax(abs(v(fw) - v(xnormal.xdut.force_enable)))
-let hv[32] = vecmax(abs(v(fw) - v(xnormal.xdut.force_foot)))
-let hv[33] = vecmax(abs(v(sns) - v(xnormal.xdut.sense_low)))
-let hv[34] = vecmax(abs(v(xnormal.fbot) - v(xnormal.vfb)))
-let hv[35] = vecmax(abs(v(xnormal.fbot) - v(xnormal.xdut.fbot_gate)))
-let hv[36] = vecmax(abs(v(xnormal.fbot) - v(xnormal.xdut.fbot_idle)))
-let hv[37] = vecmax(abs(v(xnormal.fbot) - v(xnormal.xdut.vcm_gated)))
-let hv[38] = vecmax(abs(v(xnormal.ftop) - v(xnormal.vfb)))
-let hv[39] = vecmax(abs(v(xnormal.ftop) - v(xnormal.xdut.ftop_gate)))
-let hv[40] = vecmax(abs(v(xnormal.ftop) - v(xnormal.xdut.ftop_idle)))
-let hv[41] = vecmax(abs(v(xnormal.ftop) - v(xnormal.xdut.vcm_gated)))
-let hv[42] = vecmax(abs(v(xnormal.sbot) - v(xnormal.xdut.sense_high)))
-let hv[43] = vecmax(abs(v(xnormal.sbot) - v(xnormal.xdut.sense_low)))
-let hv[44] = vecmax(abs(v(xnormal.sbot) - v(xnormal.xdut.vcm_gated)))
-let hv[45] = vecmax(abs(v(xnormal.stop) - v(xnormal.xdut.sense_high)))
-let hv[46] = vecmax(abs(v(xnormal.stop) - v(xnormal.xdut.sense_low)))
-let hv[47] = vecmax(abs(v(xnormal.stop) - v(xnormal.xdut.vcm_gated)))
-let hv[48] = vecmax(abs(v(xnormal.vcm) - v(xnormal.xdut.enable_high)))
-let hv[49] = vecmax(abs(v(xnormal.vcm) - v(xnormal.xdut.vcm_gated)))
-let hv[50] = vecmax(abs(v(xnormal.vdd) - v(xnormal.xdut.drive_rail)))
-let hv[51] = vecmax(abs(v(xnormal.vdd) - v(xnormal.xdut.park_weak)))
-let hv[52] = vecmax(abs(v(xnormal.vddh) - v(xnormal.xdut.drive_rail)))
-let hv[53] = vecmax(abs(v(xnormal.vfb) - v(xnormal.xdut.fbot_gate)))
-let hv[54] = vecmax(abs(v(xnormal.vfb) - v(xnormal.xdut.ftop_gate)))
-let hv[55] = vecmax(abs(v(xnormal.xdut.bit_n) - v(xnormal.xdut.fbot_active)))
-let hv[56] = vecmax(abs(v(xnormal.xdut.bit_n) - v(xnormal.xdut.force_foot)))
-let hv[57] = vecmax(abs(v(xnormal.xdut.bit_n) - v(xnormal.xdut.ftop_idle)))
-let hv[58] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.enable_high)))
-let hv[59] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.fbot_active)))
-let hv[60] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.fbot_gate)))
-let hv[61] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.fbot_idle)))
-let hv[62] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.ftop_active)))
-let hv[63] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.ftop_gate)))
-let hv[64] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.ftop_idle)))
-let hv[65] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.park)))
-let hv[66] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.park_weak)))
-let hv[67] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.sense_high)))
-let hv[68] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.sense_low)))
-let hv[69] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.force_enable)))
-let hv[70] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.park)))
-let hv[71] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.park_weak)))
-let hv[72] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.vcm_gated)))
-let hv[73] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.fbot_gate)))
-let hv[74] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.fbot_idle)))
-let hv[75] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.fw_n)))
-let hv[76] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.park)))
-let hv[77] = vecmax(abs(v(xnormal.xdut.fbot_idle) - v(xnormal.xdut.force_foot)))
-let hv[78] = vecmax(abs(v(xnormal.xdut.fbot_idle) - v(xnormal.xdut.vcm_gated)))
-let hv[79] = vecmax(abs(v(xnormal.xdut.force_enable) - v(xnormal.xdut.force_foot)))
-let hv[80] = vecmax(abs(v(xnormal.xdut.force_foot) - v(xnormal.xdut.ftop_idle)))
-let hv[81] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.ftop_gate)))
-let hv[82] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.ftop_idle)))
-let hv[83] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.fw_n)))
-let hv[84] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.park)))
-let hv[85] = vecmax(abs(v(xnormal.xdut.ftop_idle) - v(xnormal.xdut.vcm_gated)))
-let hv[86] = vecmax(abs(v(xnormal.xdut.park) - v(xnormal.xdut.vcm_gated)))
-let hv[87] = vecmax(abs(v(xnormal.xdut.sense_high) - v(xnormal.xdut.sense_low)))
-let hv[88] = vecmax(abs(v(xnormal.xdut.sense_high) - v(xnormal.xdut.sns_n)))
-let hv[89] = vecmax(abs(v(xnormal.xdut.sense_high) - v(xnormal.xdut.vcm_gated)))
-let hv[90] = vecmax(abs(v(xnormal.xdut.sense_low) - v(xnormal.xdut.vcm_gated)))
-let hv[91] = vecmax(abs(0 - v(bit)))
-let hv[92] = vecmax(abs(0 - v(en)))
-let hv[93] = vecmax(abs(0 - v(fw)))
-let hv[94] = vecmax(abs(0 - v(sns)))
-let hv[95] = vecmax(abs(0 - v(xvfb0.fbot)))
-let hv[96] = vecmax(abs(0 - v(xvfb0.ftop)))
-let hv[97] = vecmax(abs(0 - v(xvfb0.sbot)))
-let hv[98] = vecmax(abs(0 - v(xvfb0.stop)))
-let hv[99] = vecmax(abs(0 - v(xvfb0.vcm)))
-let hv[100] = vecmax(abs(0 - v(xvfb0.xdut.bit_n)))
-let hv[101] = vecmax(abs(0 - v(xvfb0.xdut.drive_rail)))
-let hv[102] = vecmax(abs(0 - v(xvfb0.xdut.enable_high)))
-let hv[103] = vecmax(abs(0 - v(xvfb0.xdut.fbot_active)))
-let hv[104] = vecmax(abs(0 - v(xvfb0.xdut.fbot_gate)))
-let hv[105] = vecmax(abs(0 - v(xvfb0.xdut.fbot_idle)))
-let hv[106] = vecmax(abs(0 - v(xvfb0.xdut.force_enable)))
-let hv[107] = vecmax(abs(0 - v(xvfb0.xdut.force_foot)))
-let hv[108] = vecmax(abs(0 - v(xvfb0.xdut.ftop_active)))
-let hv[109] = vecmax(abs(0 - v(xvfb0.xdut.ftop_gate)))
-let hv[110] = vecmax(abs(0 - v(xvfb0.xdut.ftop_idle)))
-let hv[111] = vecmax(abs(0 - v(xvfb0.xdut.fw_n)))
-let hv[112] = vecmax(abs(0 - v(xvfb0.xdut.park)))
-let hv[113] = vecmax(abs(0 - v(xvfb0.xdut.park_weak)))
-let hv[114] = vecmax(abs(0 - v(xvfb0.xdut.sense_high)))
-let hv[115] = vecmax(abs(0 - v(xvfb0.xdut.sense_low)))
-let hv[116] = vecmax(abs(0 - v(xvfb0.xdut.sns_n)))
-let hv[117] = vecmax(abs(0 - v(xvfb0.xdut.vcm_gated)))
-let hv[118] = vecmax(abs(v(bit) - v(xvfb0.xdut.fbot_idle)))
-let hv[119] = vecmax(abs(v(bit) - v(xvfb0.xdut.force_foot)))
-let hv[120] = vecmax(abs(v(bit) - v(xvfb0.xdut.ftop_active)))
-let hv[121] = vecmax(abs(v(en) - v(xvfb0.xdut.park_weak)))
-let hv[122] = vecmax(abs(v(fw) - v(xvfb0.xdut.force_enable)))
-let hv[123] = vecmax(abs(v(fw) - v(xvfb0.xdut.force_foot)))
-let hv[124] = vecmax(abs(v(sns) - v(xvfb0.xdut.sense_low)))
-let hv[125] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.vfb)))
-let hv[126] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.xdut.fbot_gate)))
-let hv[127] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.xdut.fbot_idle)))
-let hv[128] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.xdut.vcm_gated)))
-let hv[129] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.vfb)))
-let hv[130] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.xdut.ftop_gate)))
-let hv[131] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.xdut.ftop_idle)))
-let hv[132] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.xdut.vcm_gated)))
-let hv[133] = vecmax(abs(v(xvfb0.sbot) - v(xvfb0.xdut.sense_high)))
-let hv[134] = vecmax(abs(v(xvfb0.sbot) - v(xvfb0.xdut.sense_low)))
-let hv[135] = vecmax(abs(v(xvfb0.sbot) - v(xvfb0.xdut.vcm_gated)))
-let hv[136] = vecmax(abs(v(xvfb0.stop) - v(xvfb0.xdut.sense_high)))
-let hv[137] = vecmax(abs(v(xvfb0.stop) - v(xvfb0.xdut.sense_low)))
-let hv[138] = vecmax(abs(v(xvfb0.stop) - v(xvfb0.xdut.vcm_gated)))
-let hv[139] = vecmax(abs(v(xvfb0.vcm) - v(xvfb0.xdut.enable_high)))
-let hv[140] = vecmax(abs(v(xvfb0.vcm) - v(xvfb0.xdut.vcm_gated)))
-let hv[141] = vecmax(abs(v(xvfb0.vdd) - v(xvfb0.xdut.drive_rail)))
-let hv[142] = vecmax(abs(v(xvfb0.vdd) - v(xvfb0.xdut.park_weak)))
-let hv[143] = vecmax(abs(v(xvfb0.vddh) - v(xvfb0.xdut.drive_rail)))
-let hv[144] = vecmax(abs(v(xvfb0.vfb) - v(xvfb0.xdut.fbot_gate)))
-let hv[145] = vecmax(abs(v(xvfb0.vfb) - v(xvfb0.xdut.ftop_gate)))
-let hv[146] = vecmax(abs(v(xvfb0.xdut.bit_n) - v(xvfb0.xdut.fbot_active)))
-let hv[147] = vecmax(abs(v(xvfb0.xdut.bit_n) - v(xvfb0.xdut.force_foot)))
-let hv[148] = vecmax(abs(v(xvfb0.xdut.bit_n) - v(xvfb0.xdut.ftop_idle)))
-let hv[149] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.enable_high)))
-let hv[150] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.fbot_active)))
-let hv[151] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.fbot_gate)))
-let hv[152] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.fbot_idle)))
-let hv[153] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.ftop_active)))
-let hv[154] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.ftop_gate)))
-let hv[155] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.ftop_idle)))
-let hv[156] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.park)))
-let hv[157] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.park_weak)))
-let hv[158] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.sense_high)))
-let hv[159] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.sense_low)))
-let hv[160] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.force_enable)))
-let hv[161] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.park)))
-let hv[162] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.park_weak)))
-let hv[163] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.vcm_gated)))
-let hv[164] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.fbot_gate)))
-let hv[165] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.fbot_idle)))
-let hv[166] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.fw_n)))
-let hv[167] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.park)))
-let hv[168] = vecmax(abs(v(xvfb0.xdut.fbot_idle) - v(xvfb0.xdut.force_foot)))
-let hv[169] = vecmax(abs(v(xvfb0.xdut.fbot_idle) - v(xvfb0.xdut.vcm_gated)))
-let hv[170] = vecmax(abs(v(xvfb0.xdut.force_enable) - v(xvfb0.xdut.force_foot)))
-let hv[171] = vecmax(abs(v(xvfb0.xdut.force_foot) - v(xvfb0.xdut.ftop_idle)))
-let hv[172] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.ftop_gate)))
-let hv[173] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.ftop_idle)))
-let hv[174] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.fw_n)))
-let hv[175] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.park)))
-let hv[176] = vecmax(abs(v(xvfb0.xdut.ftop_idle) - v(xvfb0.xdut.vcm_gated)))
-let hv[177] = vecmax(abs(v(xvfb0.xdut.park) - v(xvfb0.xdut.vcm_gated)))
-let hv[178] = vecmax(abs(v(xvfb0.xdut.sense_high) - v(xvfb0.xdut.sense_low)))
-let hv[179] = vecmax(abs(v(xvfb0.xdut.sense_high) - v(xvfb0.xdut.sns_n)))
-let hv[180] = vecmax(abs(v(xvfb0.xdut.sense_high) - v(xvfb0.xdut.vcm_gated)))
-let hv[181] = vecmax(abs(v(xvfb0.xdut.sense_low) - v(xvfb0.xdut.vcm_gated)))
-let hv[182] = vecmax(abs(0 - v(xvdd0.fbot)))
-let hv[183] = vecmax(abs(0 - v(xvdd0.ftop)))
-let hv[184] = vecmax(abs(0 - v(xvdd0.sbot)))
-let hv[185] = vecmax(abs(0 - v(xvdd0.stop)))
-let hv[186] = vecmax(abs(0 - v(xvdd0.vcm)))
-let hv[187] = vecmax(abs(0 - v(xvdd0.xdut.bit_n)))
-let hv[188] = vecmax(abs(0 - v(xvdd0.xdut.drive_rail)))
-let hv[189] = vecmax(abs(0 - v(xvdd0.xdut.enable_high)))
-let hv[190] = vecmax(abs(0 - v(xvdd0.xdut.fbot_active)))
-let hv[191] = vecmax(abs(0 - v(xvdd0.xdut.fbot_gate)))
-let hv[192] = vecmax(abs(0 - v(xvdd0.xdut.fbot_idle)))
-let hv[193] = vecmax(abs(0 - v(xvdd0.xdut.force_enable)))
-let hv[194] = vecmax(abs(0 - v(xvdd0.xdut.force_foot)))
-let hv[195] = vecmax(abs(0 - v(xvdd0.xdut.ftop_active)))
-let hv[196] = vecmax(abs(0 - v(xvdd0.xdut.ftop_gate)))
-let hv[197] = vecmax(abs(0 - v(xvdd0.xdut.ftop_idle)))
-let hv[198] = vecmax(abs(0 - v(xvdd0.xdut.fw_n)))
-let hv[199] = vecmax(abs(0 - v(xvdd0.xdut.park)))
-let hv[200] = vecmax(abs(0 - v(xvdd0.xdut.park_weak)))
-let hv[201] = vecmax(abs(0 - v(xvdd0.xdut.sense_high)))
-let hv[202] = vecmax(abs(0 - v(xvdd0.xdut.sense_low)))
-let hv[203] = vecmax(abs(0 - v(xvdd0.xdut.sns_n)))
-let hv[204] = vecmax(abs(0 - v(xvdd0.xdut.vcm_gated)))
-let hv[205] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.vfb)))
-let hv[206] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.xdut.fbot_gate)))
-let hv[207] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.xdut.fbot_idle)))
-let hv[208] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.xdut.vcm_gated)))
-let hv[209] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.vfb)))
-let hv[210] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.xdut.ftop_gate)))
-let hv[211] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.xdut.ftop_idle)))
-let hv[212] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.xdut.vcm_gated)))
-let hv[213] = vecmax(abs(v(xvdd0.sbot) - v(xvdd0.xdut.sense_high)))
-let hv[214] = vecmax(abs(v(xvdd0.sbot) - v(xvdd0.xdut.sense_low)))
-let hv[215] = vecmax(abs(v(xvdd0.sbot) - v(xvdd0.xdut.vcm_gated)))
-let hv[216] = vecmax(abs(v(xvdd0.stop) - v(xvdd0.xdut.sense_high)))
-let hv[217] = vecmax(abs(v(xvdd0.stop) - v(xvdd0.xdut.sense_low)))
-let hv[218] = vecmax(abs(v(xvdd0.stop) - v(xvdd0.xdut.vcm_gated)))
-let hv[219] = vecmax(abs(v(xvdd0.vcm) - v(xvdd0.xdut.enable_high)))
-let hv[220] = vecmax(abs(v(xvdd0.vcm) - v(xvdd0.xdut.vcm_gated)))
-let hv[221] = vecmax(abs(v(xvdd0.vdd) - v(xvdd0.xdut.drive_rail)))
-let hv[222] = vecmax(abs(v(xvdd0.vdd) - v(xvdd0.xdut.park_weak)))
-let hv[223] = vecmax(abs(v(xvdd0.vddh) - v(xvdd0.xdut.drive_rail)))
-let hv[224] = vecmax(abs(v(xvdd0.vfb) - v(xvdd0.xdut.fbot_gate)))
-let hv[225] = vecmax(abs(v(xvdd0.vfb) - v(xvdd0.xdut.ftop_gate)))
-let hv[226] = vecmax(abs(v(xvdd0.xdut.bit_n) - v(xvdd0.xdut.fbot_active)))
-let hv[227] = vecmax(abs(v(xvdd0.xdut.bit_n) - v(xvdd0.xdut.force_foot)))
-let hv[228] = vecmax(abs(v(xvdd0.xdut.bit_n) - v(xvdd0.xdut.ftop_idle)))
-let hv[229] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.enable_high)))
-let hv[230] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.fbot_active)))
-let hv[231] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.fbot_gate)))
-let hv[232] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.fbot_idle)))
-let hv[233] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.ftop_active)))
-let hv[234] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.ftop_gate)))
-let hv[235] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.ftop_idle)))
-let hv[236] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.park)))
-let hv[237] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.park_weak)))
-let hv[238] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.sense_high)))
-let hv[239] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.sense_low)))
-let hv[240] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.force_enable)))
-let hv[241] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.park)))
-let hv[242] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.park_weak)))
-let hv[243] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.vcm_gated)))
-let hv[244] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.fbot_gate)))
-let hv[245] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.fbot_idle)))
-let hv[246] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.fw_n)))
-let hv[247] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.park)))
-let hv[248] = vecmax(abs(v(xvdd0.xdut.fbot_idle) - v(xvdd0.xdut.force_foot)))
-let hv[249] = vecmax(abs(v(xvdd0.xdut.fbot_idle) - v(xvdd0.xdut.vcm_gated)))
-let hv[250] = vecmax(abs(v(xvdd0.xdut.force_enable) - v(xvdd0.xdut.force_foot)))
-let hv[251] = vecmax(abs(v(xvdd0.xdut.force_foot) - v(xvdd0.xdut.ftop_idle)))
-let hv[252] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.ftop_gate)))
-let hv[253] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.ftop_idle)))
-let hv[254] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.fw_n)))
-let hv[255] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.park)))
-let hv[256] = vecmax(abs(v(xvdd0.xdut.ftop_idle) - v(xvdd0.xdut.vcm_gated)))
-let hv[257] = vecmax(abs(v(xvdd0.xdut.park) - v(xvdd0.xdut.vcm_gated)))
-let hv[258] = vecmax(abs(v(xvdd0.xdut.sense_high) - v(xvdd0.xdut.sense_low)))
-let hv[259] = vecmax(abs(v(xvdd0.xdut.sense_high) - v(xvdd0.xdut.sns_n)))
-let hv[260] = vecmax(abs(v(xvdd0.xdut.sense_high) - v(xvdd0.xdut.vcm_gated)))
-let hv[261] = vecmax(abs(v(xvdd0.xdut.sense_low) - v(xvdd0.xdut.vcm_gated)))
+let hv[18] = vecmax(abs(0 - v(xnormal.xdut.ftop_delayed)))
+let hv[19] = vecmax(abs(0 - v(xnormal.xdut.ftop_gate)))
+let hv[20] = vecmax(abs(0 - v(xnormal.xdut.ftop_idle)))
+let hv[21] = vecmax(abs(0 - v(xnormal.xdut.fw_n)))
+let hv[22] = vecmax(abs(0 - v(xnormal.xdut.park)))
+let hv[23] = vecmax(abs(0 - v(xnormal.xdut.park_weak)))
+let hv[24] = vecmax(abs(0 - v(xnormal.xdut.sense_high)))
+let hv[25] = vecmax(abs(0 - v(xnormal.xdut.sense_low)))
+let hv[26] = vecmax(abs(0 - v(xnormal.xdut.sns_buffered)))
+let hv[27] = vecmax(abs(0 - v(xnormal.xdut.sns_n)))
+let hv[28] = vecmax(abs(0 - v(xnormal.xdut.vcm_gated)))
+let hv[29] = vecmax(abs(v(en) - v(xnormal.xdut.park_weak)))
+let hv[30] = vecmax(abs(v(fw) - v(xnormal.xdut.force_enable)))
+let hv[31] = vecmax(abs(v(fw) - v(xnormal.xdut.force_foot)))
+let hv[32] = vecmax(abs(v(xnormal.fbot) - v(xnormal.vfb)))
+let hv[33] = vecmax(abs(v(xnormal.fbot) - v(xnormal.xdut.fbot_gate)))
+let hv[34] = vecmax(abs(v(xnormal.fbot) - v(xnormal.xdut.fbot_idle)))
+let hv[35] = vecmax(abs(v(xnormal.fbot) - v(xnormal.xdut.vcm_gated)))
+let hv[36] = vecmax(abs(v(xnormal.ftop) - v(xnormal.vfb)))
+let hv[37] = vecmax(abs(v(xnormal.ftop) - v(xnormal.xdut.ftop_gate)))
+let hv[38] = vecmax(abs(v(xnormal.ftop) - v(xnormal.xdut.ftop_idle)))
+let hv[39] = vecmax(abs(v(xnormal.ftop) - v(xnormal.xdut.vcm_gated)))
+let hv[40] = vecmax(abs(v(xnormal.sbot) - v(xnormal.xdut.sense_high)))
+let hv[41] = vecmax(abs(v(xnormal.sbot) - v(xnormal.xdut.sense_low)))
+let hv[42] = vecmax(abs(v(xnormal.sbot) - v(xnormal.xdut.vcm_gated)))
+let hv[43] = vecmax(abs(v(xnormal.stop) - v(xnormal.xdut.sense_high)))
+let hv[44] = vecmax(abs(v(xnormal.stop) - v(xnormal.xdut.sense_low)))
+let hv[45] = vecmax(abs(v(xnormal.stop) - v(xnormal.xdut.vcm_gated)))
+let hv[46] = vecmax(abs(v(xnormal.vcm) - v(xnormal.xdut.enable_high)))
+let hv[47] = vecmax(abs(v(xnormal.vcm) - v(xnormal.xdut.vcm_gated)))
+let hv[48] = vecmax(abs(v(xnormal.vdd) - v(xnormal.xdut.drive_rail)))
+let hv[49] = vecmax(abs(v(xnormal.vdd) - v(xnormal.xdut.park_weak)))
+let hv[50] = vecmax(abs(v(xnormal.vddh) - v(xnormal.xdut.drive_rail)))
+let hv[51] = vecmax(abs(v(xnormal.vfb) - v(xnormal.xdut.fbot_gate)))
+let hv[52] = vecmax(abs(v(xnormal.vfb) - v(xnormal.xdut.ftop_gate)))
+let hv[53] = vecmax(abs(v(xnormal.xdut.bit_buffered) - v(xnormal.xdut.fbot_idle)))
+let hv[54] = vecmax(abs(v(xnormal.xdut.bit_buffered) - v(xnormal.xdut.force_foot)))
+let hv[55] = vecmax(abs(v(xnormal.xdut.bit_buffered) - v(xnormal.xdut.ftop_active)))
+let hv[56] = vecmax(abs(v(xnormal.xdut.bit_n) - v(xnormal.xdut.fbot_active)))
+let hv[57] = vecmax(abs(v(xnormal.xdut.bit_n) - v(xnormal.xdut.force_foot)))
+let hv[58] = vecmax(abs(v(xnormal.xdut.bit_n) - v(xnormal.xdut.ftop_idle)))
+let hv[59] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.enable_high)))
+let hv[60] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.fbot_active)))
+let hv[61] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.fbot_delayed)))
+let hv[62] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.fbot_gate)))
+let hv[63] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.fbot_idle)))
+let hv[64] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.ftop_active)))
+let hv[65] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.ftop_delayed)))
+let hv[66] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.ftop_gate)))
+let hv[67] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.ftop_idle)))
+let hv[68] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.park)))
+let hv[69] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.park_weak)))
+let hv[70] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.sense_high)))
+let hv[71] = vecmax(abs(v(xnormal.xdut.drive_rail) - v(xnormal.xdut.sense_low)))
+let hv[72] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.force_enable)))
+let hv[73] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.park)))
+let hv[74] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.park_weak)))
+let hv[75] = vecmax(abs(v(xnormal.xdut.enable_high) - v(xnormal.xdut.vcm_gated)))
+let hv[76] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.fbot_gate)))
+let hv[77] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.fbot_idle)))
+let hv[78] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.fw_n)))
+let hv[79] = vecmax(abs(v(xnormal.xdut.fbot_active) - v(xnormal.xdut.park)))
+let hv[80] = vecmax(abs(v(xnormal.xdut.fbot_delayed) - v(xnormal.xdut.fbot_gate)))
+let hv[81] = vecmax(abs(v(xnormal.xdut.fbot_delayed) - v(xnormal.xdut.fbot_idle)))
+let hv[82] = vecmax(abs(v(xnormal.xdut.fbot_idle) - v(xnormal.xdut.force_foot)))
+let hv[83] = vecmax(abs(v(xnormal.xdut.fbot_idle) - v(xnormal.xdut.vcm_gated)))
+let hv[84] = vecmax(abs(v(xnormal.xdut.force_enable) - v(xnormal.xdut.force_foot)))
+let hv[85] = vecmax(abs(v(xnormal.xdut.force_foot) - v(xnormal.xdut.ftop_idle)))
+let hv[86] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.ftop_gate)))
+let hv[87] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.ftop_idle)))
+let hv[88] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.fw_n)))
+let hv[89] = vecmax(abs(v(xnormal.xdut.ftop_active) - v(xnormal.xdut.park)))
+let hv[90] = vecmax(abs(v(xnormal.xdut.ftop_delayed) - v(xnormal.xdut.ftop_gate)))
+let hv[91] = vecmax(abs(v(xnormal.xdut.ftop_delayed) - v(xnormal.xdut.ftop_idle)))
+let hv[92] = vecmax(abs(v(xnormal.xdut.ftop_idle) - v(xnormal.xdut.vcm_gated)))
+let hv[93] = vecmax(abs(v(xnormal.xdut.park) - v(xnormal.xdut.vcm_gated)))
+let hv[94] = vecmax(abs(v(xnormal.xdut.sense_high) - v(xnormal.xdut.sense_low)))
+let hv[95] = vecmax(abs(v(xnormal.xdut.sense_high) - v(xnormal.xdut.sns_n)))
+let hv[96] = vecmax(abs(v(xnormal.xdut.sense_high) - v(xnormal.xdut.vcm_gated)))
+let hv[97] = vecmax(abs(v(xnormal.xdut.sense_low) - v(xnormal.xdut.sns_buffered)))
+let hv[98] = vecmax(abs(v(xnormal.xdut.sense_low) - v(xnormal.xdut.vcm_gated)))
+let hv[99] = vecmax(abs(0 - v(en)))
+let hv[100] = vecmax(abs(0 - v(fw)))
+let hv[101] = vecmax(abs(0 - v(xvfb0.fbot)))
+let hv[102] = vecmax(abs(0 - v(xvfb0.ftop)))
+let hv[103] = vecmax(abs(0 - v(xvfb0.sbot)))
+let hv[104] = vecmax(abs(0 - v(xvfb0.stop)))
+let hv[105] = vecmax(abs(0 - v(xvfb0.vcm)))
+let hv[106] = vecmax(abs(0 - v(xvfb0.xdut.bit_buffered)))
+let hv[107] = vecmax(abs(0 - v(xvfb0.xdut.bit_n)))
+let hv[108] = vecmax(abs(0 - v(xvfb0.xdut.drive_rail)))
+let hv[109] = vecmax(abs(0 - v(xvfb0.xdut.enable_high)))
+let hv[110] = vecmax(abs(0 - v(xvfb0.xdut.fbot_active)))
+let hv[111] = vecmax(abs(0 - v(xvfb0.xdut.fbot_delayed)))
+let hv[112] = vecmax(abs(0 - v(xvfb0.xdut.fbot_gate)))
+let hv[113] = vecmax(abs(0 - v(xvfb0.xdut.fbot_idle)))
+let hv[114] = vecmax(abs(0 - v(xvfb0.xdut.force_enable)))
+let hv[115] = vecmax(abs(0 - v(xvfb0.xdut.force_foot)))
+let hv[116] = vecmax(abs(0 - v(xvfb0.xdut.ftop_active)))
+let hv[117] = vecmax(abs(0 - v(xvfb0.xdut.ftop_delayed)))
+let hv[118] = vecmax(abs(0 - v(xvfb0.xdut.ftop_gate)))
+let hv[119] = vecmax(abs(0 - v(xvfb0.xdut.ftop_idle)))
+let hv[120] = vecmax(abs(0 - v(xvfb0.xdut.fw_n)))
+let hv[121] = vecmax(abs(0 - v(xvfb0.xdut.park)))
+let hv[122] = vecmax(abs(0 - v(xvfb0.xdut.park_weak)))
+let hv[123] = vecmax(abs(0 - v(xvfb0.xdut.sense_high)))
+let hv[124] = vecmax(abs(0 - v(xvfb0.xdut.sense_low)))
+let hv[125] = vecmax(abs(0 - v(xvfb0.xdut.sns_buffered)))
+let hv[126] = vecmax(abs(0 - v(xvfb0.xdut.sns_n)))
+let hv[127] = vecmax(abs(0 - v(xvfb0.xdut.vcm_gated)))
+let hv[128] = vecmax(abs(v(en) - v(xvfb0.xdut.park_weak)))
+let hv[129] = vecmax(abs(v(fw) - v(xvfb0.xdut.force_enable)))
+let hv[130] = vecmax(abs(v(fw) - v(xvfb0.xdut.force_foot)))
+let hv[131] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.vfb)))
+let hv[132] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.xdut.fbot_gate)))
+let hv[133] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.xdut.fbot_idle)))
+let hv[134] = vecmax(abs(v(xvfb0.fbot) - v(xvfb0.xdut.vcm_gated)))
+let hv[135] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.vfb)))
+let hv[136] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.xdut.ftop_gate)))
+let hv[137] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.xdut.ftop_idle)))
+let hv[138] = vecmax(abs(v(xvfb0.ftop) - v(xvfb0.xdut.vcm_gated)))
+let hv[139] = vecmax(abs(v(xvfb0.sbot) - v(xvfb0.xdut.sense_high)))
+let hv[140] = vecmax(abs(v(xvfb0.sbot) - v(xvfb0.xdut.sense_low)))
+let hv[141] = vecmax(abs(v(xvfb0.sbot) - v(xvfb0.xdut.vcm_gated)))
+let hv[142] = vecmax(abs(v(xvfb0.stop) - v(xvfb0.xdut.sense_high)))
+let hv[143] = vecmax(abs(v(xvfb0.stop) - v(xvfb0.xdut.sense_low)))
+let hv[144] = vecmax(abs(v(xvfb0.stop) - v(xvfb0.xdut.vcm_gated)))
+let hv[145] = vecmax(abs(v(xvfb0.vcm) - v(xvfb0.xdut.enable_high)))
+let hv[146] = vecmax(abs(v(xvfb0.vcm) - v(xvfb0.xdut.vcm_gated)))
+let hv[147] = vecmax(abs(v(xvfb0.vdd) - v(xvfb0.xdut.drive_rail)))
+let hv[148] = vecmax(abs(v(xvfb0.vdd) - v(xvfb0.xdut.park_weak)))
+let hv[149] = vecmax(abs(v(xvfb0.vddh) - v(xvfb0.xdut.drive_rail)))
+let hv[150] = vecmax(abs(v(xvfb0.vfb) - v(xvfb0.xdut.fbot_gate)))
+let hv[151] = vecmax(abs(v(xvfb0.vfb) - v(xvfb0.xdut.ftop_gate)))
+let hv[152] = vecmax(abs(v(xvfb0.xdut.bit_buffered) - v(xvfb0.xdut.fbot_idle)))
+let hv[153] = vecmax(abs(v(xvfb0.xdut.bit_buffered) - v(xvfb0.xdut.force_foot)))
+let hv[154] = vecmax(abs(v(xvfb0.xdut.bit_buffered) - v(xvfb0.xdut.ftop_active)))
+let hv[155] = vecmax(abs(v(xvfb0.xdut.bit_n) - v(xvfb0.xdut.fbot_active)))
+let hv[156] = vecmax(abs(v(xvfb0.xdut.bit_n) - v(xvfb0.xdut.force_foot)))
+let hv[157] = vecmax(abs(v(xvfb0.xdut.bit_n) - v(xvfb0.xdut.ftop_idle)))
+let hv[158] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.enable_high)))
+let hv[159] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.fbot_active)))
+let hv[160] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.fbot_delayed)))
+let hv[161] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.fbot_gate)))
+let hv[162] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.fbot_idle)))
+let hv[163] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.ftop_active)))
+let hv[164] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.ftop_delayed)))
+let hv[165] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.ftop_gate)))
+let hv[166] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.ftop_idle)))
+let hv[167] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.park)))
+let hv[168] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.park_weak)))
+let hv[169] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.sense_high)))
+let hv[170] = vecmax(abs(v(xvfb0.xdut.drive_rail) - v(xvfb0.xdut.sense_low)))
+let hv[171] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.force_enable)))
+let hv[172] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.park)))
+let hv[173] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.park_weak)))
+let hv[174] = vecmax(abs(v(xvfb0.xdut.enable_high) - v(xvfb0.xdut.vcm_gated)))
+let hv[175] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.fbot_gate)))
+let hv[176] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.fbot_idle)))
+let hv[177] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.fw_n)))
+let hv[178] = vecmax(abs(v(xvfb0.xdut.fbot_active) - v(xvfb0.xdut.park)))
+let hv[179] = vecmax(abs(v(xvfb0.xdut.fbot_delayed) - v(xvfb0.xdut.fbot_gate)))
+let hv[180] = vecmax(abs(v(xvfb0.xdut.fbot_delayed) - v(xvfb0.xdut.fbot_idle)))
+let hv[181] = vecmax(abs(v(xvfb0.xdut.fbot_idle) - v(xvfb0.xdut.force_foot)))
+let hv[182] = vecmax(abs(v(xvfb0.xdut.fbot_idle) - v(xvfb0.xdut.vcm_gated)))
+let hv[183] = vecmax(abs(v(xvfb0.xdut.force_enable) - v(xvfb0.xdut.force_foot)))
+let hv[184] = vecmax(abs(v(xvfb0.xdut.force_foot) - v(xvfb0.xdut.ftop_idle)))
+let hv[185] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.ftop_gate)))
+let hv[186] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.ftop_idle)))
+let hv[187] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.fw_n)))
+let hv[188] = vecmax(abs(v(xvfb0.xdut.ftop_active) - v(xvfb0.xdut.park)))
+let hv[189] = vecmax(abs(v(xvfb0.xdut.ftop_delayed) - v(xvfb0.xdut.ftop_gate)))
+let hv[190] = vecmax(abs(v(xvfb0.xdut.ftop_delayed) - v(xvfb0.xdut.ftop_idle)))
+let hv[191] = vecmax(abs(v(xvfb0.xdut.ftop_idle) - v(xvfb0.xdut.vcm_gated)))
+let hv[192] = vecmax(abs(v(xvfb0.xdut.park) - v(xvfb0.xdut.vcm_gated)))
+let hv[193] = vecmax(abs(v(xvfb0.xdut.sense_high) - v(xvfb0.xdut.sense_low)))
+let hv[194] = vecmax(abs(v(xvfb0.xdut.sense_high) - v(xvfb0.xdut.sns_n)))
+let hv[195] = vecmax(abs(v(xvfb0.xdut.sense_high) - v(xvfb0.xdut.vcm_gated)))
+let hv[196] = vecmax(abs(v(xvfb0.xdut.sense_low) - v(xvfb0.xdut.sns_buffered)))
+let hv[197] = vecmax(abs(v(xvfb0.xdut.sense_low) - v(xvfb0.xdut.vcm_gated)))
+let hv[198] = vecmax(abs(0 - v(xvdd0.fbot)))
+let hv[199] = vecmax(abs(0 - v(xvdd0.ftop)))
+let hv[200] = vecmax(abs(0 - v(xvdd0.sbot)))
+let hv[201] = vecmax(abs(0 - v(xvdd0.stop)))
+let hv[202] = vecmax(abs(0 - v(xvdd0.vcm)))
+let hv[203] = vecmax(abs(0 - v(xvdd0.xdut.bit_buffered)))
+let hv[204] = vecmax(abs(0 - v(xvdd0.xdut.bit_n)))
+let hv[205] = vecmax(abs(0 - v(xvdd0.xdut.drive_rail)))
+let hv[206] = vecmax(abs(0 - v(xvdd0.xdut.enable_high)))
+let hv[207] = vecmax(abs(0 - v(xvdd0.xdut.fbot_active)))
+let hv[208] = vecmax(abs(0 - v(xvdd0.xdut.fbot_delayed)))
+let hv[209] = vecmax(abs(0 - v(xvdd0.xdut.fbot_gate)))
+let hv[210] = vecmax(abs(0 - v(xvdd0.xdut.fbot_idle)))
+let hv[211] = vecmax(abs(0 - v(xvdd0.xdut.force_enable)))
+let hv[212] = vecmax(abs(0 - v(xvdd0.xdut.force_foot)))
+let hv[213] = vecmax(abs(0 - v(xvdd0.xdut.ftop_active)))
+let hv[214] = vecmax(abs(0 - v(xvdd0.xdut.ftop_delayed)))
+let hv[215] = vecmax(abs(0 - v(xvdd0.xdut.ftop_gate)))
+let hv[216] = vecmax(abs(0 - v(xvdd0.xdut.ftop_idle)))
+let hv[217] = vecmax(abs(0 - v(xvdd0.xdut.fw_n)))
+let hv[218] = vecmax(abs(0 - v(xvdd0.xdut.park)))
+let hv[219] = vecmax(abs(0 - v(xvdd0.xdut.park_weak)))
+let hv[220] = vecmax(abs(0 - v(xvdd0.xdut.sense_high)))
+let hv[221] = vecmax(abs(0 - v(xvdd0.xdut.sense_low)))
+let hv[222] = vecmax(abs(0 - v(xvdd0.xdut.sns_buffered)))
+let hv[223] = vecmax(abs(0 - v(xvdd0.xdut.sns_n)))
+let hv[224] = vecmax(abs(0 - v(xvdd0.xdut.vcm_gated)))
+let hv[225] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.vfb)))
+let hv[226] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.xdut.fbot_gate)))
+let hv[227] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.xdut.fbot_idle)))
+let hv[228] = vecmax(abs(v(xvdd0.fbot) - v(xvdd0.xdut.vcm_gated)))
+let hv[229] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.vfb)))
+let hv[230] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.xdut.ftop_gate)))
+let hv[231] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.xdut.ftop_idle)))
+let hv[232] = vecmax(abs(v(xvdd0.ftop) - v(xvdd0.xdut.vcm_gated)))
+let hv[233] = vecmax(abs(v(xvdd0.sbot) - v(xvdd0.xdut.sense_high)))
+let hv[234] = vecmax(abs(v(xvdd0.sbot) - v(xvdd0.xdut.sense_low)))
+let hv[235] = vecmax(abs(v(xvdd0.sbot) - v(xvdd0.xdut.vcm_gated)))
+let hv[236] = vecmax(abs(v(xvdd0.stop) - v(xvdd0.xdut.sense_high)))
+let hv[237] = vecmax(abs(v(xvdd0.stop) - v(xvdd0.xdut.sense_low)))
+let hv[238] = vecmax(abs(v(xvdd0.stop) - v(xvdd0.xdut.vcm_gated)))
+let hv[239] = vecmax(abs(v(xvdd0.vcm) - v(xvdd0.xdut.enable_high)))
+let hv[240] = vecmax(abs(v(xvdd0.vcm) - v(xvdd0.xdut.vcm_gated)))
+let hv[241] = vecmax(abs(v(xvdd0.vdd) - v(xvdd0.xdut.drive_rail)))
+let hv[242] = vecmax(abs(v(xvdd0.vdd) - v(xvdd0.xdut.park_weak)))
+let hv[243] = vecmax(abs(v(xvdd0.vddh) - v(xvdd0.xdut.drive_rail)))
+let hv[244] = vecmax(abs(v(xvdd0.vfb) - v(xvdd0.xdut.fbot_gate)))
+let hv[245] = vecmax(abs(v(xvdd0.vfb) - v(xvdd0.xdut.ftop_gate)))
+let hv[246] = vecmax(abs(v(xvdd0.xdut.bit_buffered) - v(xvdd0.xdut.fbot_idle)))
+let hv[247] = vecmax(abs(v(xvdd0.xdut.bit_buffered) - v(xvdd0.xdut.force_foot)))
+let hv[248] = vecmax(abs(v(xvdd0.xdut.bit_buffered) - v(xvdd0.xdut.ftop_active)))
+let hv[249] = vecmax(abs(v(xvdd0.xdut.bit_n) - v(xvdd0.xdut.fbot_active)))
+let hv[250] = vecmax(abs(v(xvdd0.xdut.bit_n) - v(xvdd0.xdut.force_foot)))
+let hv[251] = vecmax(abs(v(xvdd0.xdut.bit_n) - v(xvdd0.xdut.ftop_idle)))
+let hv[252] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.enable_high)))
+let hv[253] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.fbot_active)))
+let hv[254] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.fbot_delayed)))
+let hv[255] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.fbot_gate)))
+let hv[256] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.fbot_idle)))
+let hv[257] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.ftop_active)))
+let hv[258] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.ftop_delayed)))
+let hv[259] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.ftop_gate)))
+let hv[260] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.ftop_idle)))
+let hv[261] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.park)))
+let hv[262] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.park_weak)))
+let hv[263] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.sense_high)))
+let hv[264] = vecmax(abs(v(xvdd0.xdut.drive_rail) - v(xvdd0.xdut.sense_low)))
+let hv[265] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.force_enable)))
+let hv[266] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.park)))
+let hv[267] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.park_weak)))
+let hv[268] = vecmax(abs(v(xvdd0.xdut.enable_high) - v(xvdd0.xdut.vcm_gated)))
+let hv[269] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.fbot_gate)))
+let hv[270] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.fbot_idle)))
+let hv[271] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.fw_n)))
+let hv[272] = vecmax(abs(v(xvdd0.xdut.fbot_active) - v(xvdd0.xdut.park)))
+let hv[273] = vecmax(abs(v(xvdd0.xdut.fbot_delayed) - v(xvdd0.xdut.fbot_gate)))
+let hv[274] = vecmax(abs(v(xvdd0.xdut.fbot_delayed) - v(xvdd0.xdut.fbot_idle)))
+let hv[275] = vecmax(abs(v(xvdd0.xdut.fbot_idle) - v(xvdd0.xdut.force_foot)))
+let hv[276] = vecmax(abs(v(xvdd0.xdut.fbot_idle) - v(xvdd0.xdut.vcm_gated)))
+let hv[277] = vecmax(abs(v(xvdd0.xdut.force_enable) - v(xvdd0.xdut.force_foot)))
+let hv[278] = vecmax(abs(v(xvdd0.xdut.force_foot) - v(xvdd0.xdut.ftop_idle)))
+let hv[279] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.ftop_gate)))
+let hv[280] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.ftop_idle)))
+let hv[281] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.fw_n)))
+let hv[282] = vecmax(abs(v(xvdd0.xdut.ftop_active) - v(xvdd0.xdut.park)))
+let hv[283] = vecmax(abs(v(xvdd0.xdut.ftop_delayed) - v(xvdd0.xdut.ftop_gate)))
+let hv[284] = vecmax(abs(v(xvdd0.xdut.ftop_delayed) - v(xvdd0.xdut.ftop_idle)))
+let hv[285] = vecmax(abs(v(xvdd0.xdut.ftop_idle) - v(xvdd0.xdut.vcm_gated)))
+let hv[286] = vecmax(abs(v(xvdd0.xdut.park) - v(xvdd0.xdut.vcm_gated)))
+let hv[287] = vecmax(abs(v(xvdd0.xdut.sense_high) - v(xvdd0.xdut.sense_low)))
+let hv[288] = vecmax(abs(v(xvdd0.xdut.sense_high) - v(xvdd0.xdut.sns_n)))
+let hv[289] = vecmax(abs(v(xvdd0.xdut.sense_high) - v(xvdd0.xdut.vcm_gated)))
+let hv[290] = vecmax(abs(v(xvdd0.xdut.sense_low) - v(xvdd0.xdut.sns_buffered)))
+let hv[291] = vecmax(abs(v(xvdd0.xdut.sense_low) - v(xvdd0.xdut.vcm_gated)))
 let hv_stress_v = vecmax(hv)
 
 print stop_settle_ns sbot_settle_ns ftop_settle_ns fbot_settle_ns

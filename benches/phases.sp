@@ -57,11 +57,10 @@ XGLD vcm ld vcm vdd sg13_lv_pmos w=6u l=0.13u
 XGLDN vcm ld_n vcm vdd sg13_lv_pmos w=6u l=0.13u
 XGSTBN 0 stb 0 0 sg13_lv_nmos w=2u l=0.13u
 XGSTBP vdd stb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XGSNSP sns_n sns vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XGSNSN sns_n sns 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XGSNSH vcm sns 0 0 sg13_hv_nmos w=2u l=0.6u
-XGFWP fw_n fw vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XGFWN fw_n fw 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XGSNSP sns_n sns vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XGSNSN sns_n sns 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XGFWP fw_n fw vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XGFWN fw_n fw 0 0 sg13_lv_nmos w=1.2u l=0.13u
 XGFWH vcm fw 0 0 sg13_hv_nmos w=8u l=0.6u
 
 .control

@@ -48,8 +48,8 @@ named. Rows that are not met or not measured stand in `signoff/pending` with the
 | Common-mode error from preset CMFB states (review R6) | at most 10 mV | 5.16 mV | wake_states, ss_cold |
 | Reset residue at the first sample (review R3) | at most 1 % | 0.92 % | residue, ff_hot |
 | Mass tie leakage (review R5) | at most 20 pA | 0.029 pA at tt outside sign-off; not measured at ff_hot | channel |
-| Largest voltage on a high-voltage device (review R9) | at most 3.3 V | 3.17 V | drivers, ff_hot |
-| Electrodes while VDD is missing (review R10) | at most 10 mV | 0.0030 mV | powerup, ss_cold |
+| Largest voltage on a high-voltage device (review R9) | at most 3.3 V | 3.22 V | drivers, ff_hot |
+| Electrodes while VDD is missing (review R10) | at most 10 mV | 0.0051 mV | powerup, ss_cold |
 | Lead gain A, in place | 18 to 22 | 19.47 | chain, ss_cold |
 | Lead zero b, in place | 0.58 to 0.62 | 0.5931 | chain, ss_cold |
 | Lead offset at YP - YN | within 10 mV | 5.83 mV | chain, tt mismatch |
@@ -57,8 +57,9 @@ named. Rows that are not met or not measured stand in `signoff/pending` with the
 | Reset opening to first sample | at least 4.6 tau | 4.77 tau | chain, ss_cold |
 | Sense step to second sample | at least 4 tau | 5.04 tau | chain, tt mismatch |
 | Smallest phase ordering margin | at least 2 ns | 3.37 ns | phases, ff_hot |
-| Slowest electrode settling to 1 % | at most 10 ns | 9.75 ns | drivers, ss_cold |
-| Force switches' break-before-make gap | at least 0.5 ns | 0.93 ns | drivers, ff_hot |
+| Slowest electrode settling to 1 % | at most 10 ns | 8.82 ns | drivers, ss_cold |
+| Slowest electrode settling to 1 % at 85 C | at most 10 ns | 9.51 ns | drivers, ss_cold at 85 C |
+| Force switches' break-before-make gap | at least 0.5 ns | 0.96 ns | drivers, ff_hot |
 
 The whole channel does not yet reach the end of its record in CI. A run of the three tt cases outside
 sign-off, with no time bound and on the netlists of commit c8838a5, read a density difference of 0.4837 (0.7339

@@ -186,6 +186,16 @@ while VCM was already parked. Two inverters now follow the ratioed node.
 **A fixed 0.4 V threshold said the VFB switch never opens at ss_cold.** The drivers bench now takes the
 threshold from replica switches at each corner.
 
+**The electrodes settled in 10.1 to 11.8 ns at ss, 1.08 V and 85 C.** The VCM switches' gates rose through the
+latches' weak PMOS (0.6/1 um and 0.4/1 um), which had to lose to the 1.08 V input NMOS, and the charge of each
+step then pulled VCM down through its 1 kOhm for most of the remaining time. The drivers bench also powered the
+block from 1.2 V at every corner, while its inputs swung to the corner's VDD, so at 1.08 V the slow case was
+worse than it read and ss_cold itself settled in 10.3 ns. The bench now takes VDD from the corner. The latch
+PMOS are half as long, the sense inputs twice as wide behind LV buffers, and the force latch's idle pull-up
+takes its gate from the VFB switch gate through a slow inverter, so the VCM switch closes only after the VFB
+switch has opened and the pull-up can be strong without closing the break-before-make gap. The shared VCM
+series switch is 32 um and the VCM switches 3 um (sense) and 5 um (force).
+
 ## Whole-channel simulation
 
 **ngspice stopped with 'Timestep too small' at the VDD node.** The supply came through 0.5 Ohm with no bench

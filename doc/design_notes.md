@@ -135,21 +135,44 @@ alone, so it holds with EN low and with VDD or VFB absent, and sits at 2.56 V at
 2.95 V at ff_hot. The level shifters are plain cross-coupled latches on that rail, with their PMOS wells on the
 rail. The force switches have their wells on VFB, so VFB at 0 V stresses nothing, and VFB carries only the
 electrodes' charge. A ratioed stage sets the park node when EN is low or VDD is gone, followed by two
-inverters, and the latch pulls its falling node down before the other node rises, so the VCM and VFB switches
-break before they make.
+inverters.
+
+The sense latch pulls its falling node down before the other node rises, so each sense switch opens before
+its partner closes. In the force latches the pull-up of the idle node, which closes the VCM switch, takes its
+gate from the VFB switch gate through a slow inverter (a 0.3/2 um NMOS). The VCM switch therefore closes only
+after the VFB switch has opened, and the pull-up can be strong enough for the slow, hot corner without
+closing the break-before-make gap at the fast, cold one. The active node's pull-up stays weak (0.4/1 um), so
+the reset wins quickly and FTOP rises about as late as it falls. SNS and BIT each drive one small inverter,
+and FW drives one inverter and the shared 8 um set NMOS, so the phase generator sees about the load it had
+(the `phases` bench's loads follow these inputs).
+
+Each electrode settles in two parts. Its switch closes 2 to 4 ns after the input edge. Each step then pulls
+VCM by 25 to 50 mV, and VCM recovers through its 1 kOhm source and about 2 pF of decoupling with a time
+constant near 2.8 ns at ss and 85 C. That recovery takes about 6 ns of the 10 ns, so only an early
+switch helps. The shared VCM series switch (32 um) keeps VCM and the switches' common node together.
+
+The figures below come from `signoff sim signoff/omegaxl.toml drivers` and `signoff sim
+signoff/omegaxl.toml powerup` on this commit's netlists, which run the 85 C rows at ss_cold.
 
 | Figure (bench `drivers`, schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest voltage between two terminals of an HV device | 2.775 V | 2.766 V | 3.167 V |
-| Slowest electrode settling to 1 % | 8.55 ns | 9.75 ns | 7.87 ns |
-| Break-before-make gap, force electrodes | 1.15 ns | 1.43 ns | 0.93 ns |
-| FW edge delay mismatch | 1.33 ns | 2.03 ns | 1.25 ns |
-| Power from VDDH / from VFB | 1.99 / 0.63 uW | 1.18 / 0.62 uW | 3.05 / 0.63 uW |
-| Largest electrode voltage while VDD is missing (bench `powerup`) | 0.0022 mV | 0.0030 mV | 0.0017 mV |
+| Largest voltage between two terminals of an HV device | 2.840 V | 2.802 V | 3.216 V |
+| Slowest electrode settling to 1 % | 7.44 ns | 8.82 ns | 6.80 ns |
+| Slowest electrode settling to 1 % at 85 C | | 9.51 ns | |
+| Break-before-make gap, force electrodes | 1.17 ns | 1.50 ns | 0.96 ns |
+| FW edge delay mismatch | 0.07 ns | 0.25 ns | 0.23 ns |
+| Power from VDDH / from VFB | 2.52 / 0.65 uW | 1.81 / 0.65 uW | 3.57 / 0.65 uW |
+| Lowest drive rail while running | 2.30 V | 2.00 V | 2.58 V |
+| Largest electrode voltage while VDD is missing (bench `powerup`) | 0.0044 mV | 0.0051 mV | 0.0037 mV |
 
 The drivers bench runs three copies in one deck: in normal operation, with VFB at 0 V, and with VDD at 0 V.
-While EN is low and the phases run, the electrodes take a kick of 20 to 32 mV at each SNS edge, which no row
-covers. The rail bleed adds 0.2 to 0.33 uA from VDDH in power-down. With VDD missing, the charge amplifier draws
+It powers the block from the corner's VDD. Figures of earlier commits came from a deck that held the block's
+VDD at 1.2 V at every corner while its inputs swung to the corner's VDD, so they are not comparable, and at
+1.08 V that deck read the slow cases 0.5 to 0.9 ns too fast. While EN is low and the phases run, the
+electrodes take a kick of 23 to 48 mV at each SNS edge, which no row covers. The current from VFB 1 to 2 us
+after EN falls is at most 2.6 nA except at 85 C with VDDH at 3.0 V. There the rail sits 0.3 to 0.55 V below
+VFB, the parked VFB switches leak, and the current is 39 to 57 nA. The rail bleed adds 0.2 to
+0.33 uA from VDDH in power-down. With VDD missing, the charge amplifier draws
 12 to 24 uA from VCM into the unpowered VDD rail, through PMOS junctions whose wells sit on VDD.
 
 ## Noise
@@ -187,8 +210,8 @@ gates. Every top-level bench starts its supplies and references from zero, so it
 unpowered one: with the auto-zeroing lead's floating plates the powered operating point of the whole channel
 did not converge (gmin and source stepping both failed).
 
-Without the 250 transistors of the gate-level sequencer, the channel has 341 transistors (bias 23, phases 94,
-charge amplifier 62, lead 66, quantizer 30, drivers 46, output and sequencer buffers 20), counted with the
+Without the 250 transistors of the gate-level sequencer, the channel has 350 transistors (bias 23, phases 94,
+charge amplifier 63, lead 66, quantizer 30, drivers 54, output and sequencer buffers 20), counted with the
 channel bench's device count over this commit's netlists.
 
 The whole channel still stops with 'Timestep too small' at the plan's 2 ns largest step, always at an edge
@@ -326,10 +349,15 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 | noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0471 / 0.0384 aF/rtHz |
 | phases | slow, hot | stopped at 8.86 us | deck sets chgtol 1e-15 C |
 | wake | slow, hot | stopped at 2.25 us | open, row wake_time_slow_hot |
-| drivers | slow, hot | electrode settling 11.8 ns | open, listed |
+| drivers | slow, hot | electrode settling 11.8 ns | mended, 9.51 ns, rows electrode_settle_*_hot |
 
-Design failures (Charge amplifier, Lead and quantizer, Phase generator, Whole-channel simulation) give the
-causes. A row can set the supplies and the temperature at a locked corner but not the passives, so the cases
+The drivers bench was run again at all eight crossings on this commit's netlists, and every drivers row
+held. Its worst figures there were settling in 9.51 ns (slow, hot), a break-before-make gap of 0.71 ns (fast,
+cold), an FW delay mismatch of 1.31 ns (slow NMOS, fast PMOS), 3.20 V on an HV device (fast transistors, slow
+passives) and 3.63 uW from VDDH (fast transistors, slow passives).
+
+Design failures (Charge amplifier, Lead and quantizer, Phase generator, Whole-channel simulation, Bias and
+drivers) give the causes. A row can set the supplies and the temperature at a locked corner but not the passives, so the cases
 with bcs passives at slow process stand in `signoff/pending` as listed items.
 
 ## Continuous integration
