@@ -8,7 +8,8 @@ Lead amplifier loop gain
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/lead.spice
 .include ../cells/quantizer.spice
-.options reltol=1e-4 method=gear
+* A 1 TOhm shunt on every node lets the auto-zero operating point converge at ff, 1.32 V and -40 C.
+.options reltol=1e-4 method=gear rshunt=1e12
 .param vdd=1.2 vddh=3.3
 .param zero=0 rx=1k vmode=1 imode=0 pol=-1
 

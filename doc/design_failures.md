@@ -42,8 +42,8 @@ sense edge until it got 5 fF of wiring.
 The deck now sets chgtol 1e-15 C. KLU in that deck left 0.1 mV steps on the held lead inputs at ff_hot and
 moved b, so the chain deck keeps ngspice's Sparse solver.
 
-**The CDS gain and the reset residue fail at 85 C with the lowest supply.** This failure is open, and its
-cause is traced. Crossed-corner runs read a CDS gain of 0.437 at ss, 1.08 V and 85 C and 0.408 at ff, 1.08 V
+**The CDS gain and the reset residue failed at 85 C with the lowest supply.** The residue and the CDS gain at
+ff are mended, and the CDS gain at ss, 1.08 V and 85 C is still open. Crossed-corner runs read a CDS gain of 0.437 at ss, 1.08 V and 85 C and 0.408 at ff, 1.08 V
 and 85 C (chain bench, bound 0.6), and a residue of 1.08 % and 2.17 % there (residue bench, bound 1 %). The
 upper half of the output stack does not fit into 1.08 V. The fold nodes sit 0.34 to 0.36 V below VDD, which is
 the drop of XRPC and XRPH times a reference current that grows at 85 C, and the output cascodes XMCA and XMCB
@@ -72,7 +72,7 @@ XMPBC in the VBN replica 42 mV at ss and 85 C.
 
 The mends below were tried on scratch copies of the chain and residue decks (netlists of commit 914ffa7,
 except where a `signoff sim` run is named). XRPC and XRPH at 0.8 of their length put the fold nodes about
-0.27 V below VDD and leave XMFA 50 to 55 mV of margin at 85 C. None holds every row, so the cell is unchanged.
+0.27 V below VDD and leave XMFA 50 to 55 mV of margin at 85 C. The last change in the table is kept.
 
 | Change | CDS gain, ss 85 C / ff 1.08 V | Residue, ss 85 C / ff 1.08 V | Reset opening to first sample, ss_cold / ff_hot |
 |---|---|---|---|
@@ -122,23 +122,27 @@ the worst loop at ss_cold (the charge amplifier's reset loop) 62.2 degrees. The 
 that the bench shows, and they lift that reset loop to 66.4 degrees.
 
 In the `loopgain` bench at ss_cold with VDD at 1.32 V, and at ss, 1.08 V and 85 C, the operating point of the
-sense-phase copy lands on a false state with the outputs near -0.88 V and the tail at 0 V. The sense loops then
-give no figure, the bench stops before the lead's deck, and the row reads as not measured. Either change alone
-finds the normal state at ss_cold with 1.32 V. A scratch copy of the deck that sweeps VDD up from 1.08 V
-reaches the normal state at 1.32 V (outputs at 0.645 V), and from it the loops read 68.3 degrees at worst (the
-reset loop) and the lead's deck 71.5 degrees at worst. The transient benches start from unpowered supplies and
-do not meet the false state. The cell is unchanged until the `loopgain` deck finds its operating point
-reliably.
+sense-phase copy then landed on a false state with the outputs near -0.88 V, CMC at -1.6 V and the tail at
+0 V, so the row read as not measured. The transient benches start from unpowered supplies and never met it.
+The deck holds CMC through a controlled source set to the output common mode less VCM plus VBN, and that
+source now stays above 0.2 V, which leaves no false state. Nodesets on the sinks and the tail did not help
+alone. With the smaller sinks and the fixed deck the worst loop reads 66.4 degrees at tt and ss_cold, 65.3 at
+ff_hot and 63.3 at ff, 1.32 V and -40 C (loopgain, on this commit's netlists and crossings through a scratch
+copy of the configuration).
 
 The case with bcs passives still misses its reset margin (4.35 tau against 4.38 before) and stays listed in
-`signoff/pending`. The hot cases stay as the rows cds_gain_slow_hot, cds_gain_fast_low, reset_residue_slow_hot
-and reset_residue_fast_low.
+`signoff/pending`, and the CDS gain at ss, 1.08 V and 85 C stays as the row cds_gain_slow_hot.
 
 **The loop-gain deck found a false operating point at ss, 1.32 V and 85 C.** The reset copy of the charge
 amplifier settled with its outputs at -0.77 V and CMC at -1.9 V, so its reset loops read -126 dB and had no
-crossover. The deck's inductors and the controlled source that hold CMC let that state satisfy DC. Nodesets on
-the sinks and the tail, besides the outputs, bring the operating point to the working levels there, and the
-figures at tt, ss_cold and ff_hot are unchanged.
+crossover. Nodesets on the sinks and the tail, besides the outputs, brought the operating point to the working
+levels there, with the figures at tt, ss_cold and ff_hot unchanged. The floor on the held CMC level above
+covers this case as well.
+
+**The lead's loop-gain deck found no auto-zero operating point at ff, 1.32 V and -40 C.** Once the auto-zero
+switch sat on a VCM well, gmin and source stepping failed there and the AC operating point came out as NaN.
+A 1 TOhm shunt on every node, as the other block benches have, lets it converge, and the auto-zero loop reads
+84.9 degrees there.
 
 ## Lead and quantizer
 

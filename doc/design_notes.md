@@ -345,12 +345,12 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 | loopgain | slow transistors, fast passives | auto-zero loop 57.0 deg | switch well on VCM, 75.5 deg |
 | loopgain | slow, hot, high supply (ss, 1.32 V, 85 C, wcs) | reset copy at a false operating point, no crossover | deck sets the sinks and tail too, 70.4 deg |
 | chain | slow, cold, high supply | b = 0.571 | 0.576 after the well change, open, row lead_zero_slow_high |
-| chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | open, cause traced, rows cds_gain_slow_hot and cds_gain_fast_low |
-| chain | slow transistors, fast passives | reset to first sample 4.38 tau | open, listed |
+| chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | fold nodes raised and CMFB sinks shrunk, 0.548 / 0.657, slow and hot open as row cds_gain_slow_hot |
+| chain | slow transistors, fast passives | reset to first sample 4.38 tau | 4.35 tau, open, listed |
 | chain | slow NMOS, fast PMOS | no operating point | deck starts from unpowered supplies |
 | residue | slow, hot / fast, cold | no operating point | deck starts from unpowered supplies |
-| residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | open, cause traced, rows reset_residue_slow_hot and reset_residue_fast_low |
-| residue | slow transistors, fast passives | 1.44 % after the deck fix | open, listed |
+| residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | 0.63 / 0.87 % with the same change, rows reset_residue_slow_hot and reset_residue_fast_low |
+| residue | slow transistors, fast passives | 1.44 % after the deck fix | 0.89 % with the same change |
 | noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0471 / 0.0384 aF/rtHz |
 | phases | slow, hot | stopped at 8.86 us | deck sets chgtol 1e-15 C |
 | wake | slow, hot | stopped at 2.25 us | open, row wake_time_slow_hot |
