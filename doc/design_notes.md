@@ -351,6 +351,7 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 | residue | slow, hot / fast, cold | no operating point | deck starts from unpowered supplies |
 | residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | 0.63 / 0.87 % with the same change, rows reset_residue_slow_hot and reset_residue_fast_low |
 | residue | slow transistors, fast passives | 1.44 % after the deck fix | 0.89 % with the same change |
+| residue | typical, 1.08 V, 27 C | 1.04 % | 0.74 % with the same change |
 | noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0471 / 0.0384 aF/rtHz |
 | phases | slow, hot | stopped at 8.86 us | deck sets chgtol 1e-15 C |
 | wake | slow, hot | stopped at 2.25 us | open, row wake_time_slow_hot |
