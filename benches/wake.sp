@@ -17,8 +17,10 @@
 .param vdd=1.2 vddh=3.3
 * ngspice's default chgtol leaves the femtofarad nodes of the phase generator without
 * truncation-error control, and the run stopped at their edges. With a 2 ns largest step the
-* run still stopped at the D_S edge at -40 C and 1.32 V, so the step is held to 1 ns.
-.options reltol=1e-4 method=gear klu chgtol=1e-15
+* run still stopped at the D_S edge at -40 C and 1.32 V, so the step is held to 1 ns. With
+* chgtol 1e-15 C the run then stopped at VCM at 7.1 us at ss_cold, so the deck takes the channel
+* bench's rerun settings.
+.options reltol=1e-4 method=gear klu chgtol=1e-16 trtol=2
 
 * supplies from zero, clock, enable at 1 us
 vsupply vdd_source 0 pwl(0 0 200n {vdd})

@@ -357,6 +357,13 @@ ngspice's own sparse solver in place of KLU. With the sparse solver, though, the
 stopped at a clock edge at 5.25 us, so the deck keeps KLU. The other two settings were not run at the other
 corners. The case is kept as the row wake_time_slow_hot.
 
+**The wake deck stopped at ss_cold after the drivers and charge amplifier changed.** With the reworked drivers
+and the smaller CMFB sinks the `wake` run at ss_cold stopped with 'Timestep too small' at VCM at 7.1 us, while
+the runs at 1.32 V and -40 C and at 85 C reached READY at 6.25 us. Scratch copies of the stopped run reached
+READY at 6.25 us with chgtol 1e-16 C alone, with chgtol 1e-16 C and trtol 2, and with a 0.5 ns largest step.
+The deck now takes chgtol 1e-16 C and trtol 2, the channel bench's rerun settings, which also reached READY
+at tt and ff_hot before CI. The wake_states and wake_glitch decks keep their settings.
+
 **The channel bench overstated its timepoints.** It read ngspice's 'Transient timepoints', which counts every
 timepoint tried, so the 28 % that the truncation-error test rejects were counted with the accepted ones. The
 bench now reads 'Accepted timepoints' for its row and prints the rejected ones beside it.
