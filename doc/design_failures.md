@@ -350,12 +350,12 @@ Scratch copies of both runs reached their ends with a 1 ns largest step, with Sp
 chgtol 1e-16 C and trtol 2. The last took about 1.7 times the wall time of the others, so the deck holds its
 step to 1 ns.
 
-**The wake deck stops at slow process and 85 C.** This failure is open. At ss, 1.08 V and 85 C the `wake`
+**The wake deck stopped at slow process and 85 C.** At ss, 1.08 V and 85 C the `wake`
 run stops with 'Timestep too small' at a rising clock edge at 2.25 us, with KLU, chgtol 1e-15 C and a 1 ns
 largest step. Scratch copies reached READY at 6.25 us with chgtol 1e-16 C, with a 0.5 ns step, and with
 ngspice's own sparse solver in place of KLU. With the sparse solver, though, the run at ss, 1.32 V and -40 C
 stopped at a clock edge at 5.25 us, so the deck keeps KLU. The other two settings were not run at the other
-corners. The case is kept as the row wake_time_slow_hot.
+corners. The case is kept as the row wake_time_slow_hot. Once the lead's switches moved to a VCM well, that run reached READY at 6.25 us with the deck unchanged, and it did again with the reworked drivers.
 
 **The wake deck stopped at ss_cold after the drivers and charge amplifier changed.** With the reworked drivers
 and the smaller CMFB sinks the `wake` run at ss_cold stopped with 'Timestep too small' at VCM at 7.1 us, while

@@ -354,7 +354,7 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 | residue | typical, 1.08 V, 27 C | 1.04 % | 0.74 % with the same change |
 | noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0471 / 0.0384 aF/rtHz |
 | phases | slow, hot | stopped at 8.86 us | deck sets chgtol 1e-15 C |
-| wake | slow, hot | stopped at 2.25 us | open, row wake_time_slow_hot |
+| wake | slow, hot | stopped at 2.25 us | 6.25 us on the present netlists, row wake_time_slow_hot |
 | drivers | slow, hot | electrode settling 11.8 ns | mended, 9.51 ns, rows electrode_settle_*_hot |
 
 The drivers bench was run again at all eight crossings on this commit's netlists, and every drivers row
