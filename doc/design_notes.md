@@ -393,3 +393,20 @@ still in progress at the bound. No deck of the block benches stopped.
 
 The CI of commit 914ffa7 took 4926 s and passed. Other simulations shared the machine for most of
 that run, and its run folders were not kept, so its run-minutes a bench were not read.
+
+The CI of commit be54eb5, run the same way with the machine otherwise idle, took 3689 s and ended SIGNOFF OPEN.
+Its long benches took these run-minutes, read from the file times of each run folder:
+
+| Bench | Runs | Run-minutes | Longest run |
+|---|---|---|---|
+| wake | 7 | 98 | 14 |
+| channel | 3 | 81 | 28, cut at its bound |
+| mismatch | 3 | 80 | 27, cut at its bound |
+| quantizer | 11 | 61 | 6 |
+| chain | 14 | 54 | 4 |
+| wake_states | 3 | 33 | 11 |
+| wake_glitch | 3 | 27 | 9 |
+| the other nine benches | 38 | 18 | 2 |
+
+The wake bench's seven runs now take chgtol 1e-16 C and trtol 2, and none of them stopped. The only simulator
+stop was in the quantizer bench's mismatch sample 6, one of the samples whose search does not start.
