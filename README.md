@@ -104,8 +104,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | cells/ | one block a file, hand-written SPICE |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | flow/ | the sequencer's synthesis script and its netlist converter |
-| benches/ | the ngspice decks, the channel, chain and noise benches, the co-simulation wrapper of the sequencer, the bench sensor in Verilog-A |
+| benches/ | the ngspice decks, the channel, chain and noise benches, the generator of the drivers bench's HV stress list, the co-simulation wrapper of the sequencer, the bench sensor in Verilog-A |
 | model/ | the loop study, the sensor model, the density estimator and the noise folding |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code and of the generated HV stress list |
 | doc/ | design notes and the design review table |
