@@ -62,7 +62,7 @@ GIC VSS CMC DRIVE_I_CM VSS 1
 LDM OUTN MASS 1e12
 LDD OUTP DUMMY 1e12
 * The held level is kept above 0.2 V, since below it the outputs, CMC and VBN found a false
-* operating point near -0.7 V at ss and 85 C.
+* operating point near -0.8 V at ss and 85 C.
 ECM CMC_HELD VSS VOL='max((V(OUTP)+V(OUTN))/2-V(VCM)+V(VBN), 0.2)'
 LCM CMC_HELD CMC 1e12
 .ends loop
@@ -75,12 +75,8 @@ VCM_V dvc 0 dc 0 ac 0
 VCM_I dic 0 dc 0 ac 0
 
 * start the operating point near the working levels, away from a state with negative nodes
-* The sinks and the tail are set too, since at ss, 1.32 V and 85 C the reset copy found a
-* solution with the outputs at -0.77 V from the output levels alone.
 .nodeset v(xreset.outp)=0.6 v(xreset.outn)=0.6 v(xreset.mass)=0.6 v(xreset.dummy)=0.6 v(xreset.cmc)=0.55 v(xreset.vbn)=0.55
-.nodeset v(xreset.xota.sinka)=0.33 v(xreset.xota.sinkb)=0.33 v(xreset.xota.tail)=0.2
 .nodeset v(xsense.outp)=0.6 v(xsense.outn)=0.6 v(xsense.mass)=0.6 v(xsense.dummy)=0.6 v(xsense.cmc)=0.55 v(xsense.vbn)=0.55
-.nodeset v(xsense.xota.sinka)=0.33 v(xsense.xota.sinkb)=0.33 v(xsense.xota.tail)=0.2
 
 * reset phase: RST high, S1 and S2 low
 XRESET vdd 0 hi 0 0 hi 0 hi dvd did dvc dic loop

@@ -125,8 +125,7 @@ In the `loopgain` bench at ss_cold with VDD at 1.32 V, and at ss, 1.08 V and 85 
 sense-phase copy then landed on a false state with the outputs near -0.88 V, CMC at -1.6 V and the tail at
 0 V, so the row read as not measured. The transient benches start from unpowered supplies and never met it.
 The deck holds CMC through a controlled source set to the output common mode less VCM plus VBN, and that
-source now stays above 0.2 V, which leaves no false state. Nodesets on the sinks and the tail did not help
-alone. With the smaller sinks and the fixed deck the worst loop reads 66.4 degrees at tt and ss_cold, 65.3 at
+source now stays above 0.2 V, which leaves no false state. With the smaller sinks and the fixed deck the worst loop reads 66.4 degrees at tt and ss_cold, 65.3 at
 ff_hot and 63.3 at ff, 1.32 V and -40 C (loopgain, on this commit's netlists and crossings through a scratch
 copy of the configuration).
 
@@ -135,9 +134,9 @@ The case with bcs passives still misses its reset margin (4.35 tau against 4.38 
 
 **The loop-gain deck found a false operating point at ss, 1.32 V and 85 C.** The reset copy of the charge
 amplifier settled with its outputs at -0.77 V and CMC at -1.9 V, so its reset loops read -126 dB and had no
-crossover. Nodesets on the sinks and the tail, besides the outputs, brought the operating point to the working
-levels there, with the figures at tt, ss_cold and ff_hot unchanged. The floor on the held CMC level above
-covers this case as well.
+crossover. The floor on the held CMC level above brings the operating point to the working levels there as
+well, with the figures at tt, ss_cold and ff_hot unchanged. Nodesets on the sinks and the tail had done the
+same for the reset copy, and were taken out once the floor covered both copies.
 
 **The lead's loop-gain deck found no auto-zero operating point at ff, 1.32 V and -40 C.** Once the auto-zero
 switch sat on a VCM well, gmin and source stepping failed there and the AC operating point came out as NaN.

@@ -343,7 +343,7 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 |---|---|---|---|
 | loopgain | slow, cold, high supply | auto-zero loop 49.4 deg | switch well on VCM, 81.8 deg, row amp_phase_margin_slow_high |
 | loopgain | slow transistors, fast passives | auto-zero loop 57.0 deg | switch well on VCM, 75.5 deg |
-| loopgain | slow, hot, high supply (ss, 1.32 V, 85 C, wcs) | reset copy at a false operating point, no crossover | deck sets the sinks and tail too, 70.4 deg |
+| loopgain | slow, hot, high supply (ss, 1.32 V, 85 C, wcs) | reset copy at a false operating point, no crossover | deck floors its held CMC level at 0.2 V, 69.8 deg |
 | chain | slow, cold, high supply | b = 0.571 | 0.576 after the well change, open, row lead_zero_slow_high |
 | chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | fold nodes raised and CMFB sinks shrunk, 0.548 / 0.657, slow and hot open as row cds_gain_slow_hot |
 | chain | slow transistors, fast passives | reset to first sample 4.38 tau | 4.35 tau, open, listed |
