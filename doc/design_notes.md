@@ -408,5 +408,8 @@ Its long benches took these run-minutes, read from the file times of each run fo
 | wake_glitch | 3 | 27 | 9 |
 | the other nine benches | 38 | 18 | 2 |
 
-The wake bench's seven runs now take chgtol 1e-16 C and trtol 2, and none of them stopped. The only simulator
-stop was in the quantizer bench's mismatch sample 6, one of the samples whose search does not start.
+The wake bench's seven runs now take chgtol 1e-16 C and trtol 2, and none of them stopped. Two runs met
+simulator stops. The quantizer bench's mismatch sample 6, one of the samples whose search does not start,
+stopped with 'Timestep too small' at EN at 2.53 us. The channel bench's ripple case at ss_cold stopped at VCM at
+37.1 us, after period 20, and the bench reran it at a 1 ns largest step with chgtol 1e-16 C and trtol 2. The
+rerun reported no period before the bench's 30-minute bound cut it.
