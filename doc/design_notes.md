@@ -78,7 +78,7 @@ first window missed its 4.6 tau, and its own gain at ss_cold was 0.81 of ideal, 
 0.54. Three changes closed both. The input pair is twice as wide at half the length (80/0.25 um), which keeps
 its gate area for flicker noise and raises gm near weak inversion. Each output cascode has a one-transistor
 booster, which lifts the sense-phase loop gain at ss_cold. The cascode bias references are resistor-degenerated
-replicas (rppd in series with rhigh), so that the input drains and fold nodes track the tail over temperature.
+replicas (rppd in series with rhigh), which set the input drains and the fold nodes below VDD.
 The CDS clamp PMOS sits in a well on VCM, so that it conducts at 1.08 V and -40 C, and the D_S delay grew from
 204 ns to 217 ns of RC to give the first window a few more ns. The CMFB's sense capacitors went from 10 fF to
 5 fF, which loads the sense phase less. The chain deck keeps ngspice's Sparse solver with chgtol 1e-15 C,
@@ -190,19 +190,19 @@ noise stored on the virtual ground when the auto-zero opens is most of the lead'
 switched network sets by charge get a noiseless DC path (a gyrator of two transconductors around a large
 capacitor), which is open above a fraction of a hertz.
 
-`signoff sim signoff/omegaxl.toml noise --corner X` gave, in aF/rtHz from 10 Hz to 1 kHz:
+The noise bench in the CI of commit be54eb5 gave, in aF/rtHz from 10 Hz to 1 kHz:
 
 | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge amplifier | 0.0441 | 0.0348 | 0.0486 |
-| Lead, own noise | 0.0071 | 0.0079 | 0.0072 |
-| Clamp kT/C | 0.0018 | 0.0018 | 0.0018 |
-| Reset residue | 0.0011 | 0.0013 | 0.0012 |
+| Charge amplifier | 0.0413 | 0.0321 | 0.0459 |
+| Lead, own noise | 0.0065 | 0.0073 | 0.0066 |
+| Clamp kT/C | 0.0017 | 0.0017 | 0.0017 |
+| Reset residue | 0.0007 | 0.0007 | 0.0009 |
 | Quantizer preamplifier | 0.0003 | 0.0003 | 0.0003 |
-| Total | 0.0447 | 0.0358 | 0.0491 |
+| Total | 0.0418 | 0.0329 | 0.0464 |
 
 The charge amplifier carries 95 to 98 % of the noise power, against its budget line of 0.025, so the row holds
-at ff_hot by only 2 %. The lead's 0.007 is above its budget line of 0.005.
+at ff_hot by only 7 %. The lead's 0.007 is above its budget line of 0.005.
 
 ## Channel simulation
 
