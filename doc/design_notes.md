@@ -78,7 +78,8 @@ first window missed its 4.6 tau, and its own gain at ss_cold was 0.81 of ideal, 
 0.54. Three changes closed both. The input pair is twice as wide at half the length (80/0.25 um), which keeps
 its gate area for flicker noise and raises gm near weak inversion. Each output cascode has a one-transistor
 booster, which lifts the sense-phase loop gain at ss_cold. The cascode bias references are resistor-degenerated
-replicas (rppd in series with rhigh), which set the input drains and the fold nodes below VDD.
+replicas (rppd in series with rhigh), which put the input drains about 0.55 V above ground and the fold nodes about
+0.27 V below VDD.
 The CDS clamp PMOS sits in a well on VCM, so that it conducts at 1.08 V and -40 C, and the D_S delay grew from
 204 ns to 217 ns of RC to give the first window a few more ns. The CMFB's sense capacitors went from 10 fF to
 5 fF, which loads the sense phase less. The chain deck keeps ngspice's Sparse solver with chgtol 1e-15 C,
