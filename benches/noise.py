@@ -2,6 +2,7 @@
 """omegaxl electronic noise referred to the sense capacitance"""
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -14,9 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from folding import (BOLTZMANN, autozero_weights, band_rms_density, folded, sampled_once,  # noqa: E402
                      white_equivalent)
 from run_decks import run  # noqa: E402
+import channel  # noqa: E402
+from measure import crossings, read_columns  # noqa: E402
 
 RATE = 1e6
-CDS_DELAY = 252e-9
 # Auto-zero opening (FW falling, 25 to 37 ns after CLK rising) to the strobe (9 to 18 ns after CLK falling)
 AUTOZERO_DELAY = 480e-9
 SENSE_VOLTS = 0.6
@@ -29,6 +31,14 @@ CLAMP_FARADS = 175e-15
 LEAD_ZERO = 0.6
 LEAD_POLE = 0.0
 SPECTRA = ("spectrum", "track", "zero", "preamp")
+# The channel at 0 g is awake by 8 us; its output common mode is read over 17 to 22 us, where
+# successive periods agree within 0.1 mV.
+RUNNING_FROM, RUNNING_TO = 17e-6, 22e-6
+RUNNING_STOP = 22.2e-6
+# The noise deck's operating point must sit at the running common mode within this
+CM_TOLERANCE = 0.5e-3
+AMP = "xbench.xdut"
+RUNNING_RECORD = f"v({AMP}.s1) v({AMP}.s2) v({AMP}.xamp.outp) v({AMP}.xamp.outn)"
 
 
 def value(text, name):
@@ -46,6 +56,58 @@ def spectrum(path):
     return data[:, 0], data[:, 1] ** 2
 
 
+def running_deck(folder, header, netlist, settings):
+    """The whole channel on transistors at 0 g, as the channel bench runs it, recording S1, S2 and the outputs."""
+    text = channel.DECK.format(
+        name="running", header=header, netlist=netlist, kit_cells=channel.KIT_CELLS, root=ROOT, folder=folder,
+        supply=f"pwl(0 0 {channel.RAMP:g} {{vdd}})", clock_delay="0.25u", enable=f"{channel.ENABLE_AT:g}", accel=0,
+        brownian=channel.brownian_line(None), stop=f"{RUNNING_STOP:g}", step=f"{settings['step_ns']:g}n",
+        chgtol=settings["chgtol"], trtol=settings["trtol"], record=RUNNING_RECORD, tie=channel.TIE,
+        ramp=f"{channel.RAMP:g}", measure_from=f"{RUNNING_FROM:g}")
+    path = folder / "running.sp"
+    path.write_text(text)
+    return path
+
+
+def running_channel(folder, header, netlist, vdd):
+    """The charge amplifier's output common mode and the CDS interval in the running channel at 0 g, over the
+    periods that open S1 within 17 to 22 us: the mean of (OUTP + OUTN) / 2 from each S1 opening to the next
+    S2 opening, and the mean S1 opening to S2 opening."""
+    vvp = ROOT / "build/channel_logic.vvp"
+    if not vvp.exists():
+        raise RuntimeError("build/channel_logic.vvp is missing; run make first")
+    # ngspice lowercases the co-simulation's arguments, so the RTL sits in the run folder
+    shutil.copy(vvp, folder / vvp.name)
+    periods = round(RUNNING_STOP / channel.PERIOD)
+    try:
+        channel.run_deck(running_deck(folder, header, netlist, channel.FIRST), "running channel", periods)
+    except RuntimeError as error:
+        print(f"noise: the running channel stopped ({error}); rerunning it once at a {channel.RERUN['step_ns']:g} ns "
+              f"largest step, chgtol {channel.RERUN['chgtol']:g} and trtol {channel.RERUN['trtol']:g}", flush=True)
+        shutil.copy(folder / "running.log", folder / "running_first.log")
+        channel.run_deck(running_deck(folder, header, netlist, channel.RERUN), "running channel rerun", periods)
+    time, s1, s2, outp, outn = read_columns(folder / "running.dat", 4)
+    opens = crossings(time, s1, vdd / 2, rising=False)
+    closes = crossings(time, s2, vdd / 2, rising=False)
+    means, intervals = [], []
+    for start in opens[(opens >= RUNNING_FROM) & (opens <= RUNNING_TO)]:
+        later = closes[closes > start]
+        if later.size == 0:
+            continue
+        inside = (time >= start) & (time <= later[0])
+        if np.count_nonzero(inside) < 2:
+            raise RuntimeError(f"the running channel has fewer than two points between {start:.4g} and {later[0]:.4g} s")
+        span = time[inside]
+        means.append(np.trapezoid((outp[inside] + outn[inside]) / 2, span) / (span[-1] - span[0]))
+        intervals.append(later[0] - start)
+    if len(means) < 3:
+        raise RuntimeError(f"the running channel opened S1 and then S2 {len(means)} times within 17 to 22 us, "
+                           "not at least 3")
+    print(f"noise: running output common mode {1e3 * min(means):.1f} to {1e3 * max(means):.1f} mV, CDS interval "
+          f"{1e9 * min(intervals):.1f} to {1e9 * max(intervals):.1f} ns, over {len(means)} periods", flush=True)
+    return float(np.mean(means)), float(np.mean(intervals))
+
+
 def main():
     header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not (header and netlist and folder):
@@ -54,13 +116,21 @@ def main():
     folder = Path(folder)
     kelvin = float(os.environ.get("SIGNOFF_TEMP", 27)) + 273.15
     print("noise: an estimate from .noise with CDS, auto-zero and sampling folding, since ngspice has no "
-          "periodic noise analysis", flush=True)
+          "periodic noise analysis, at the output common mode of the running channel", flush=True)
     try:
-        print("noise: .noise of the charge amplifier sensing, the core tracking and auto-zeroing, "
-              "and the preamplifier", flush=True)
         for name in SPECTRA:
             (folder / f"noise_{name}.dat").unlink(missing_ok=True)
-        text = run(ROOT / "benches/noise.sp", folder, header, netlist)
+        print("noise: the channel on transistors at 0 g to 22.2 us, for the charge amplifier's running output "
+              "common mode and the CDS timing", flush=True)
+        vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
+        common_mode, cds_delay = running_channel(folder, header, netlist, vdd)
+        print("noise: .noise of the charge amplifier sensing at that common mode, the core tracking and "
+              "auto-zeroing, and the preamplifier", flush=True)
+        text = run(ROOT / "benches/noise.sp", folder, header, netlist, {"cm_target": common_mode})
+        held = value(text, "cm_out")
+        if abs(held - common_mode) > CM_TOLERANCE:
+            raise ValueError(f"the noise deck sits at an output common mode of {1e3 * held:.2f} mV, "
+                             f"not at the running {1e3 * common_mode:.2f} mV")
         gains = {name: value(text, name) for name in
                  ("charge_gain", "lead_gain", "preamp_gain", "noise_gain", "input_share")}
         spectra = {name: spectrum(folder / f"noise_{name}.dat") for name in SPECTRA}
@@ -88,7 +158,7 @@ def main():
     print(f"noise: of the lead's power, {100 * np.mean(zeroing / lead):.1f} % is the auto-zero sample", flush=True)
     quantizer = folded(*spectra["preamp"], RATE, BAND) / gains["preamp_gain"] ** 2
     parts = {
-        "amplifier": folded(*spectra["spectrum"], RATE, BAND, delay=CDS_DELAY) / charge_gain ** 2,
+        "amplifier": folded(*spectra["spectrum"], RATE, BAND, delay=cds_delay) / charge_gain ** 2,
         "reset": np.full_like(BAND, white_equivalent(residue ** 2 * BOLTZMANN * kelvin * MASS_FARADS, RATE)),
         "clamp": np.full_like(BAND, white_equivalent(2 * BOLTZMANN * kelvin / CLAMP_FARADS, RATE) / charge_gain ** 2),
         "lead": lead / (lead_band_gain * charge_gain) ** 2,
@@ -101,6 +171,8 @@ def main():
         print(f"noise: {name} {share:.1f} % of the noise power", flush=True)
     for name, charge in parts.items():
         print(f"noise_{name}_af = {1e18 * band_rms_density(BAND, charge) / SENSE_VOLTS:.6g}")
+    print(f"output_cm_v = {common_mode:.6g}")
+    print(f"cds_interval_ns = {1e9 * cds_delay:.6g}")
     print(f"charge_gain_mv_per_fc = {charge_gain * 1e-12:.6g}")
     print(f"lead_gain = {gains['lead_gain']:.6g}")
     print(f"lead_noise_gain = {gains['noise_gain']:.6g}")

@@ -3,19 +3,29 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../cells/bias.spice
 .include ../cells/chargeamp.spice
 .include ../cells/lead.spice
 .include ../cells/quantizer.spice
 .include ../cells/core.spice
+.include ../cells/drivers.spice
 .param vdd=1.2 vddh=3.3
+* output common mode of the charge amplifier in the sense phase; noise.py sets it where the running
+* channel holds it
+.param cm_target=0.6
 .options reltol=1e-4 method=gear
 
-* references
+* supplies, and VCM and VFB through 1 kOhm onto the chip's own decoupling, as the channel bench has them
 vsupply vdd 0 {vdd}
+vhigh vddh 0 {vddh}
 vcm_source vcm_ref 0 0.6
 rcm vcm_ref vcm 1k
-cvcm vcm 0 10n
-iamp iamp 0 4u
+xdcm vcm 0 cap_cmim w=36u l=36u
+xwvcm vcm 0 cparasitic c=40f
+vfb_source vfb_ref 0 2.635
+rfb vfb_ref vfb 1k
+xdfb vfb 0 cap_cmim w=36u l=36u
+xbias vdd 0 vdd iamp ild iq id ok bias
 xen vdd 0 vdd en_n chargeamp_enable
 
 * sense phase after the first sample: RST and S1 low, S2 high
@@ -47,12 +57,26 @@ xln xn vcm cap_cmim w=5.6u l=5.6u
 xwlp xp 0 cparasitic c=8f
 xwln xn 0 cparasitic c=8f
 
-* mass wiring and sensor, the electrodes reach AC ground through switches and bench wiring
-cpad mass 0 100f
+* drivers in the sense half (SNS high, FW low), pins and the sensor at rest, as the channel bench has them
+xdrivers vdd 0 vddh vcm vfb vdd vdd 0 0 stop_pin sbot_pin ftop_pin fbot_pin drivers
+cmass mass 0 100f
 rmass mass sensor 500
-csense sensor electrode 224.6f
-rswitch electrode 0 1.1k
-cforce sensor 0 20.3f
+rstop stop_pin stop 100
+cstop stop_pin 0 100f
+rsbot sbot_pin sbot 100
+csbot sbot_pin 0 100f
+rftop ftop_pin ftop 100
+cftop ftop_pin 0 100f
+rfbot fbot_pin fbot 100
+cfbot fbot_pin 0 100f
+cmt sensor stop 112.3f
+cmb sensor sbot 112.3f
+cmft sensor ftop 10.17f
+cmfb sensor fbot 10.17f
+ccstop stop sensor 2f
+ccsbot sbot sensor 2f
+ccftop ftop sensor 2f
+ccfbot fbot sensor 2f
 
 * charge input for the gain
 iin 0 mass dc 0 ac 1
@@ -104,8 +128,11 @@ gfeed a b state 0 100u
 .ends dc_path
 xfm outn mass dc_path
 xfd outp dummy dc_path
-ecm cmc_held 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbn)'
+* CMC from a noiseless source, set in the control block so that the output common mode sits at
+* cm_target; the error node only reads the common mode
+vcmc cmc_held 0 dc 0.5
 xcm cmc_held cmc dc_path
+bcm cm_error 0 v=(v(outp)+v(outn))/2-{cm_target}
 xxp xp vcm dc_path
 xxn xn vcm dc_path
 xxp_track xp_track vcm dc_path
@@ -117,6 +144,16 @@ xhn_zero xcore_zero.xlead.xnet.holdn xn_zero dc_path
 
 .control
 set num_threads=1
+
+* CMC level that puts the output common mode at cm_target, the common mode that it gives, and the
+* amplifier's reference current from the bias block
+dc vcmc 0.2 0.9 1m
+meas dc cmc_level find v(cmc_held) when v(cm_error)=0
+alter vcmc dc=$&cmc_level
+op
+let cm_out = (v(outp) + v(outn)) / 2
+let iamp_ua = 1e6 * abs(@n.xbias.xmiamp.nsg13_hv_nmos[ids])
+print cm_out iamp_ua
 
 * charge gain at 10 kHz in V per C, the lead's tracking gain and the preamplifier's gain
 ac lin 1 10k 10k

@@ -13,11 +13,17 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|failed!$")
 
 
-def prepared(deck, header, netlist):
-    """The deck with its own model and cell includes replaced by the corner's header and netlist."""
+def prepared(deck, header, netlist, params=None):
+    """The deck with its own model and cell includes replaced by the corner's header and netlist,
+    and with the parameters in params set in place of the deck's own lines for them."""
+    params = params or {}
     lines = deck.read_text().splitlines()
     kept = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    kept += [f".param {name}={value:.6g}" for name, value in params.items()]
     for line in lines[1:]:
+        words = re.match(r"(?i)\s*\.param\s+(\w+)\s*=", line)
+        if words and words[1].lower() in {name.lower() for name in params}:
+            continue
         if re.match(r"(?i)\s*\.lib\s", line) or re.match(r"(?i)\s*\.include\s+\S*cells/(bias|phases|chargeamp|lead|quantizer|drivers)\.spice", line):
             continue
         if re.match(r"(?i)\s*\.param\s+vdd\s*=", line):
@@ -26,10 +32,10 @@ def prepared(deck, header, netlist):
     return "\n".join(kept) + "\n"
 
 
-def run(deck, folder, header, netlist):
+def run(deck, folder, header, netlist, params=None):
     """Run one deck at the corner in folder and return its log; a failed run raises RuntimeError."""
     path = Path(folder) / deck.name
-    path.write_text(prepared(deck, header, netlist))
+    path.write_text(prepared(deck, header, netlist, params))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = done.stdout + done.stderr
     path.with_suffix(".log").write_text(text)

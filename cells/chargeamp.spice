@@ -17,8 +17,8 @@ XRIB VBICR VBICM VSS rppd w=0.5u l=500u ; 255 kOhm, with XRIH puts the input dra
 XRIH VBICM VSS VSS rhigh w=0.5u l=79u ; 256 kOhm, falls with temperature and offsets part of the reference current's rise
 XMNP VBPC NREF VSS VSS sg13_lv_nmos w=4u l=3u ; 2 uA from the PMOS cascode bias
 XMPCB VBPC VBPC VBPCR VDD sg13_lv_pmos w=2u l=0.5u ; XMCA at its current density
-XRPC VDD VBPCM VSS rppd w=0.5u l=126u ; 64 kOhm, with XRPH keeps the fold nodes about 0.27 V below VDD, so the output cascodes stay saturated at 1.08 V and 85 C
-XRPH VBPCM VBPCR VSS rhigh w=0.5u l=21u ; 67 kOhm
+XRPC VDD VBPCM VSS rppd w=0.5u l=113.4u ; 58 kOhm, with XRPH sets the fold nodes about 0.27 V below VDD at tt and splits the headroom at 1.08 V and 85 C, 36 to 40 mV over vdsat for XMFA and 25 to 31 mV for XMCA
+XRPH VBPCM VBPCR VSS rhigh w=0.5u l=18.9u ; 60 kOhm
 
 * sink replica for the CMFB reference
 XMPB VBNX1 PREF VDD VDD sg13_lv_pmos w=2u l=2u ; 2 uA, a quarter of the output branch

@@ -23,8 +23,8 @@ carries and the bench or test that covers it. The benches are those of
        so the density difference reads about 0.41.
      - blocker
      - The loop study moved the zero to b = 0.6 and the pole to c = 0. The lead
-       auto-zeroes every period and measures A = 20.4, b = 0.596 and c = 0.013 in
-       place at tt (noiseless difference 0.495 in the study on these figures).
+       auto-zeroes every period and measures A = 20.4, b = 0.596 and c = 0.012 in
+       place at tt (noiseless difference 0.494 in the study on these figures).
      - ``model/loop_study.py``, row ``density_diff_tt`` (bench ``channel``)
    * - R2
      - A passive lead hands the quantizer less than its own resolution.
@@ -211,3 +211,9 @@ carries and the bench or test that covers it. The benches are those of
      - minor
      - The README states each.
      - README (Results, Use)
+   * - C2
+     - At 1.08 V and 85 C, at the running common mode, noise read 0.0501
+       aF/rtHz at ff.
+     - major
+     - XRPC and XRPH at 0.9 of their length give the output cascodes headroom.
+     - row ``noise_low_hot`` (bench ``noise``)

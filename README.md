@@ -35,26 +35,26 @@ named. Rows that are not met or not measured stand in `signoff/pending` with the
 | Active power | at most 280 uW | 183.9 uW at tt outside sign-off, as above | channel |
 | Quantizer overdrive | at most 1 mV | 0.026 mV (the search step) | quantizer, tt |
 | Quantizer overdrive with mismatch | at most 1 mV | 0.050 mV in 4 of 8 samples; the search does not start in the other 4 | quantizer, tt mismatch |
-| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0464 aF/rtHz, with the lead's own noise and 100 fF to ground and 500 Ohm to the sensor on the mass pin | noise, ff_hot |
+| Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0489 aF/rtHz at fast process, 1.08 V and 85 C, and 0.0477 at ff_hot, with the charge amplifier at the running channel's output common mode, the lead's own noise and the mass pin loaded as in the channel | noise, ff at 1.08 V and 85 C |
 | Enable to ready | at most 10 us | 6.25 us | wake, ss_cold |
 | Bias error at ready | at most 2 % | 0.0002 % | wake, ss_cold |
 | Common-mode error at ready | at most 10 mV | 4.03 mV | wake, ss_cold |
 | Power-down current | at most 2 uA | 1.14 uA | powerdown, ff_hot |
-| Phase margin of every feedback loop | at least 60 deg | 65.3 deg, the charge amplifier's reset loop | loopgain, ff_hot |
+| Phase margin of every feedback loop | at least 60 deg | 64.9 deg, the charge amplifier's reset loop | loopgain, ff_hot |
 | Bias start-up | at most 10 us | 1.66 us | startup, ss_cold |
 | OK after start-up, at 1.08 and 1.32 V and -40 and 85 C | at least 90 % of VDD | 99.999 % | startup, ff_hot at 1.08 V |
 | OK before the bias reaches a quarter of its current | at most 10 % of VDD | 0.17 % | startup, ss_cold |
 | Enable to ready at 1.32 V and -40 C | at most 10 us | 6.25 us | wake, ss_cold at 1.32 V, VDDH 3.6 V and -40 C |
 | Common-mode error from preset CMFB states (review R6) | at most 10 mV | 3.90 mV | wake_states, ss_cold |
-| Reset residue at the first sample (review R3) | at most 1 % | 0.84 % | residue, ff_hot |
+| Reset residue at the first sample (review R3) | at most 1 % | 0.91 % | residue, ff_hot |
 | Mass tie leakage (review R5) | at most 20 pA | 0.029 pA at tt outside sign-off; not measured at ff_hot | channel |
 | Largest voltage on a high-voltage device (review R9) | at most 3.3 V | 3.22 V | drivers, ff_hot |
 | Electrodes while VDD is missing (review R10) | at most 10 mV | 0.0051 mV | powerup, ss_cold |
 | Lead gain A, in place | 18 to 22 | 20.47 | chain, ff_hot |
 | Lead zero b, in place | 0.58 to 0.62 | 0.593 | chain, ss_cold |
-| Lead offset at YP - YN | within 10 mV | 5.57 mV | chain, tt mismatch |
+| Lead offset at YP - YN | within 10 mV | 5.63 mV | chain, tt mismatch |
 | CDS gain | at least 0.6 | 0.606 | chain, ss_cold |
-| Reset opening to first sample | at least 4.6 tau | 4.74 tau | chain, ss_cold |
+| Reset opening to first sample | at least 4.6 tau | 4.69 tau | chain, ff_hot |
 | Sense step to second sample | at least 4 tau | 5.00 tau | chain, tt |
 | Smallest phase ordering margin | at least 2 ns | 3.37 ns | phases, ff_hot |
 | Slowest electrode settling to 1 % | at most 10 ns | 8.82 ns | drivers, ss_cold |

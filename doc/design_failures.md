@@ -143,6 +143,64 @@ switch sat on a VCM well, gmin and source stepping failed there and the AC opera
 A 1 TOhm shunt on every node, as the other block benches have, lets it converge, and the auto-zero loop reads
 84.9 degrees there.
 
+**The noise missed its row at 1.08 V and 85 C.** The noise bench biased the charge amplifier from an ideal
+4 uA source, held its output common mode where the CMFB's held state put it, lumped the mass network into a
+few capacitors, and CI ran it at tt, ss_cold and ff_hot, none of which joins 1.08 V with 85 C. There the
+output stack has only about 60 mV to spare over the two vdsat of XMFA and XMCA, and the charge gain falls steeply as
+the output common mode rises. At ss, 1.08 V and 85 C, at the running output common mode (0.623 V), XMCA sat
+1 mV inside triode with an intrinsic gain of about 16, while XMFA had 58 mV to spare. The bench now takes its
+bias from the bias block, loads the mass as the channel does (drivers, sensor at rest, pins, VCM and VFB
+through 1 kOhm), and sets the deck's output common mode and CDS interval from a 22 us run of the channel at
+0 g at the same corner (design notes, Noise). Row noise_low_hot judges it at 1.08 V and 85 C with typical, slow
+and fast transistors. On the netlists of commit 2a090ae it read 0.0491, 0.0478 and 0.0501, a miss at ff.
+
+The attempts shorten XRPC and XRPH, which raises the fold nodes toward VDD and moves headroom from XMFA to
+XMCA, or widen the output cascodes. They were screened with the noise deck alone at the output common mode
+that the running channel had on the earlier netlists, at 1.08 V and 85 C:
+
+| Change | Noise, tt / ss / ff | Margin over vdsat |
+|---|---|---|
+| none | 0.0491 / 0.0478 / 0.0501 | at ss / ff: XMFA 58 / 59 mV, XMCA -1 / +4 mV |
+| XRPC and XRPH at 0.9 of their length | 0.0480 / 0.0468 / 0.0490 | not read |
+| XRPC and XRPH at 0.85 | 0.0476 / 0.0465 / 0.0485 | XMFA 25 to 29 mV, XMCA 34 to 39 mV |
+| XRPC and XRPH at 0.8 | not run / 0.0461 / 0.0480 | XMFA 14 to 18 mV |
+| XMCA and XMCB at 16/1 um | not run / 0.0449 / 0.0469 | not read |
+
+The wider cascodes put four times the gate area on the fold nodes, next to the reset loop's crossover, and
+were not carried further. The 0.85 step went through the full benches first: the noise rows held (0.0475,
+0.0464 and 0.0484 at 1.08 V and 85 C), but at ss, 1.08 V and 85 C with bcs passives, a crossing that no row
+can set, XMFA sat 15 mV inside triode, the residue rose from 0.90 to 1.07 % and the reset opening fell from
+4.94 to 4.46 tau. The drop across XRPC and XRPH follows the passives while vdsat follows the transistors, so
+fast passives with slow transistors take the most from XMFA. The 0.9 step is kept: XRPC at 113.4 um (58
+kOhm) and XRPH at 18.9 um (60 kOhm). The bench at 0.9 on the running common mode read 0.0479, 0.0468 and
+0.0489 at 1.08 V and 85 C. The runs below used `signoff sim` on the netlists of the commit that added row
+noise_low_hot, at the rows' corners and through the scratch copy of the configuration at the crossings; the
+channel, mismatch and wake benches were not run.
+
+| Figure (bound) | Before | Now |
+|---|---|---|
+| Noise, tt / ss_cold / ff_hot (0.05 aF/rtHz) | 0.0427 / 0.0340 / 0.0480 | 0.0424 / 0.0339 / 0.0477 |
+| Noise at 1.08 V and 85 C, tt / ss / ff | 0.0491 / 0.0478 / 0.0501 | 0.0479 / 0.0468 / 0.0489 |
+| Noise at ss, 1.08 V, 85 C, bcs passives | not run | 0.0491 |
+| Residue, tt / ss_cold / ff_hot (1 %) | 0.69 / 0.83 / 0.84 % | 0.73 / 0.86 / 0.91 % |
+| Residue, ss_cold at 85 C / ff_hot at 1.08 V | 0.63 / 0.87 % | 0.59 / 0.91 % |
+| Residue, ss, 1.08 V, bcs passives, -40 C / 85 C | 0.89 / 0.90 % | deck stopped / 0.97 % |
+| CDS gain, ss_cold at 85 C / ff_hot at 1.08 V (0.6) | 0.548 / 0.657 | 0.569 / 0.683 |
+| Reset opening to first sample, tt / ss_cold / ff_hot (4.6 tau) | 4.94 / 4.74 / 4.76 | 4.87 / 4.70 / 4.69 |
+| Reset opening, ss, 1.08 V, bcs passives, -40 C / 85 C | 4.35 / 4.94 | 4.27 / 4.60 |
+| Charge amplifier's reset loop, ss_cold (60 deg) | 66.4 deg | 66.4 deg |
+| Worst loop, ff_hot / ff at 1.08 V / ss, 1.08 V, -40 C, bcs | 65.3 / 64.2 / 63.4 deg | 64.9 / 63.9 / 62.8 deg |
+| b at ss_cold with VDD at 1.32 V (0.58 to 0.62) | 0.576 | 0.576 |
+
+Of the listed misses, cds_gain_slow_hot rose from 0.548 to 0.569, lead_zero_slow_high stayed at 0.576, and the
+reset opening with fast passives fell from 4.35 to 4.27 tau, 1.8 % of the figure. The ripple shift has no
+figure, and the channel bench that would show it was not run. At ss, 1.08 V and -40 C with bcs passives the
+residue deck, which ran there before, stopped with 'Timestep too small' at 0.2 us at CLK; the same deck with a
+0.4 ns print step, run outside the bench, read 0.93 %. The noise bench stops there too, since it takes the
+reset residue from that deck. The figures before the change come from the first run of the new noise bench and
+from chain and residue runs at ss with bcs passives, on the netlists of commit 2a090ae, and otherwise from the
+table of the smaller sinks above.
+
 ## Lead and quantizer
 
 **The lead's common mode oscillated near 31 MHz while holding.** The CMFB drove large PMOS sources whose gates

@@ -35,20 +35,20 @@ noiseless, so the channel rows see the deterministic loop.
 
 The study was run again with the figures that the `chain` bench measured in place (next section), each with
 its own corner's A, b, c, CDS gain and offset at YP - YN. Commands, from `model/`:
-`python3 loop_study.py --lead 20.35 0.5958 0.01262 --cds-gain 0.7014 --offset-mv 2.366` (tt),
-`--lead 19.47 0.5931 -0.001607 --cds-gain 0.6036 --offset-mv 1.256` (ss_cold) and
-`--lead 20.46 0.5964 0.01708 --cds-gain 0.7556 --offset-mv 7.7` (ff_hot).
+`python3 loop_study.py --lead 20.36 0.5959 0.01219 --cds-gain 0.7098 --offset-mv 1.551` (tt),
+`--lead 19.8 0.5929 -0.0003015 --cds-gain 0.6064 --offset-mv 0.8516` (ss_cold) and
+`--lead 20.47 0.5963 0.01712 --cds-gain 0.7716 --offset-mv 5.644` (ff_hot).
 
 | Chain figures of | Density difference, noiseless | Limit cycle at +1 g / -1 g | Cycles to settle |
 |---|---|---|---|
-| tt | 0.4940 | 4.00 / 11.03 mV rms | 100 |
-| ss_cold | 0.4945 | 3.29 / 8.83 mV rms | 100 |
-| ff_hot | 0.4909 | 12.69 / 12.41 mV rms | 101 |
+| tt | 0.4943 | 4.05 / 11.29 mV rms | 100 |
+| ss_cold | 0.4946 | 3.36 / 9.48 mV rms | 100 |
+| ff_hot | 0.4919 | 9.12 / 14.37 mV rms | 100 |
 
-The DC loop gain estimate is 82 at tt, 90 at ss_cold and 54 at ff_hot, and ff_hot, with the largest offset
-(7.7 mV), reads 0.003 less density difference. The loop settles into one of two patterns, one with about 11 to 12 mV rms at the
-quantizer and a tighter one near 3 to 4 mV. At +1 g the tight one appears whenever the offset is slightly
-positive and small, and the study's own choice at
+The DC loop gain estimate is 87 at tt, 92 at ss_cold and 61 at ff_hot, and ff_hot, with the largest offset
+(5.6 mV), reads 0.0025 less density difference. The loop settles into one of two patterns, one with about 9 to
+14 mV rms at the quantizer and a tighter one near 3 to 4 mV. At +1 g the tight one appears whenever the offset
+is slightly positive and small, and the study's own choice at
 D_S = 285 ns gives 9.8 and 8.2 mV. The 10 mV that the quantizer's band and noise budget assume therefore does
 not hold in every pattern, whatever the chain's gain. The measured overdrive (0.026 mV at tt) is far below
 either pattern, so the density difference stays between 0.491 and 0.495 in the study.
@@ -61,25 +61,27 @@ capacitor. It fits A, b and c from several periods and reads the offset at YP - 
 
 | Figure | tt | ss_cold | ff_hot | tt, 8 mismatch samples |
 |---|---|---|---|---|
-| A | 20.35 | 19.47 | 20.46 | 20.06 to 20.54 |
-| b | 0.5958 | 0.5931 | 0.5964 | 0.593 to 0.600 |
-| c | 0.013 | -0.002 | 0.017 | 0.012 to 0.014 |
-| CDS divider | 0.702 | 0.677 | 0.701 | 0.701 to 0.706 |
-| CDS gain (x per charge, times 2.15 fF) | 0.701 | 0.604 | 0.756 | 0.687 to 0.711 |
-| Offset at YP - YN, zero charge | 2.37 mV | 1.26 mV | 7.70 mV | -0.39 to +5.83 mV |
-| Settling time constant after the sense step | 38.8 ns | 27.8 ns | 35.6 ns | 36.5 to 40.7 ns |
-| Settling time constant with Cs clamped | 46.4 ns | 57.1 ns | 39.7 ns | 44.2 to 49.3 ns |
-| Reset opening to first sample | 5.04 tau | 4.77 tau | 4.91 tau | 4.79 to 5.26 tau |
-| Sense step to second sample | 5.27 tau | 5.45 tau | 7.20 tau | 5.04 to 5.72 tau |
+| A | 20.36 | 19.80 | 20.47 | 20.08 to 20.56 |
+| b | 0.5959 | 0.5929 | 0.5963 | 0.593 to 0.600 |
+| c | 0.012 | 0.000 | 0.017 | 0.011 to 0.013 |
+| CDS divider | 0.701 | 0.678 | 0.701 | 0.700 to 0.705 |
+| CDS gain (x per charge, times 2.15 fF) | 0.710 | 0.606 | 0.772 | 0.701 to 0.722 |
+| Offset at YP - YN, zero charge | 1.55 mV | 0.85 mV | 5.64 mV | -2.56 to +5.63 mV |
+| Settling time constant after the sense step | 40.9 ns | 28.1 ns | 37.8 ns | 38.5 to 42.5 ns |
+| Settling time constant with Cs clamped | 48.0 ns | 58.0 ns | 41.6 ns | 45.8 to 51.0 ns |
+| Reset opening to first sample | 4.87 tau | 4.70 tau | 4.69 tau | 4.63 to 5.08 tau |
+| Sense step to second sample | 5.00 tau | 5.40 tau | 6.78 tau | 4.86 to 5.42 tau |
 
-These figures come from `signoff sim` runs of the `chain` bench on this commit's schematic netlists. The
+These figures come from `signoff sim` runs of the `chain` bench on the schematic netlists of the commit that
+added row noise_low_hot. The
 first cut of the charge amplifier settled too slowly with the CDS capacitor clamped (42 to 67 ns), so the
 first window missed its 4.6 tau, and its own gain at ss_cold was 0.81 of ideal, which left the CDS gain at
 0.54. Three changes closed both. The input pair is twice as wide at half the length (80/0.25 um), which keeps
 its gate area for flicker noise and raises gm near weak inversion. Each output cascode has a one-transistor
 booster, which lifts the sense-phase loop gain at ss_cold. The cascode bias references are resistor-degenerated
 replicas (rppd in series with rhigh), which put the input drains about 0.55 V above ground and the fold nodes about
-0.27 V below VDD.
+0.27 V below VDD at tt. At 1.08 V and 85 C that leaves XMFA 36 to 40 mV and XMCA 25 to 31 mV above vdsat
+with typical, slow and fast transistors, at the running output common mode.
 The CDS clamp PMOS sits in a well on VCM, so that it conducts at 1.08 V and -40 C, and the D_S delay grew from
 204 ns to 217 ns of RC to give the first window a few more ns. The CMFB's sense capacitors went from 10 fF to
 5 fF, which loads the sense phase less. The chain deck keeps ngspice's Sparse solver with chgtol 1e-15 C,
@@ -191,19 +193,34 @@ noise stored on the virtual ground when the auto-zero opens is most of the lead'
 switched network sets by charge get a noiseless DC path (a gyrator of two transconductors around a large
 capacitor), which is open above a fraction of a hertz.
 
-The noise bench in the CI of commit be54eb5 gave, in aF/rtHz from 10 Hz to 1 kHz:
+The charge amplifier takes its reference current from the bias block, and its mass sees what it sees in the
+channel: the drivers in the sense state, the sensor at rest through 500 Ohm with 100 fF on the pin, 100 Ohm
+and 100 fF on each electrode, and VCM and VFB through 1 kOhm onto their on-chip decoupling. Its DC point is the
+running channel's. The bench first runs the channel on transistors at 0 g for 22 us at the same corner and
+reads the output common mode, averaged from each S1 opening to the next S2 opening over 17 to 22 us, and the
+S1-to-S2 interval, which sets the CDS folding. A DC sweep of the held CMC level then puts the .noise deck at
+that common mode, and the bench stops if the deck sits more than 0.5 mV away from it. The charge amplifier's
+gain at 1.08 V and 85 C falls steeply as its output common mode rises, so a deck held at VCM read too little
+noise there.
 
-| Source | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Charge amplifier | 0.0413 | 0.0321 | 0.0459 |
-| Lead, own noise | 0.0065 | 0.0073 | 0.0066 |
-| Clamp kT/C | 0.0017 | 0.0017 | 0.0017 |
-| Reset residue | 0.0007 | 0.0007 | 0.0009 |
-| Quantizer preamplifier | 0.0003 | 0.0003 | 0.0003 |
-| Total | 0.0418 | 0.0329 | 0.0464 |
+`signoff sim signoff/omegaxl.toml noise` on the netlists of the commit that added row noise_low_hot gave,
+in aF/rtHz from 10 Hz to 1 kHz (the last three columns at 1.08 V, VDDH 3.0 V and 85 C):
 
-The charge amplifier carries 95 to 98 % of the noise power, against its budget line of 0.025, so the row holds
-at ff_hot by only 7 %. The lead's 0.007 is above its budget line of 0.005.
+| Source | tt | ss_cold | ff_hot | tt | ss, wcs | ff, bcs |
+|---|---|---|---|---|---|---|
+| Charge amplifier | 0.0419 | 0.0331 | 0.0472 | 0.0471 | 0.0458 | 0.0482 |
+| Lead, own noise | 0.0066 | 0.0068 | 0.0067 | 0.0083 | 0.0089 | 0.0077 |
+| Clamp kT/C | 0.0017 | 0.0016 | 0.0017 | 0.0021 | 0.0022 | 0.0020 |
+| Reset residue | 0.0007 | 0.0008 | 0.0010 | 0.0008 | 0.0007 | 0.0010 |
+| Quantizer preamplifier | 0.0003 | 0.0003 | 0.0003 | 0.0004 | 0.0005 | 0.0004 |
+| Total | 0.0424 | 0.0339 | 0.0477 | 0.0479 | 0.0468 | 0.0489 |
+| Running output common mode | 0.629 V | 0.647 V | 0.611 V | 0.608 V | 0.620 V | 0.598 V |
+| S1-to-S2 interval | 215 ns | 165 ns | 263 ns | 206 ns | 151 ns | 257 ns |
+| Charge gain | 305 mV/fC | 287 mV/fC | 323 mV/fC | 272 mV/fC | 260 mV/fC | 283 mV/fC |
+
+The charge amplifier carries 96 to 98 % of the noise power, against its budget line of 0.025, so the rows hold
+by only 2.3 % at ff, 1.08 V and 85 C and by 4.5 % at ff_hot. The lead's 0.007 to 0.009 is above its budget
+line of 0.005.
 
 ## Channel simulation
 
@@ -346,14 +363,15 @@ VDD missing and the HV stress (at most 3.15 V) held at every crossing. These did
 | loopgain | slow transistors, fast passives | auto-zero loop 57.0 deg | switch well on VCM, 75.5 deg |
 | loopgain | slow, hot, high supply (ss, 1.32 V, 85 C, wcs) | reset copy at a false operating point, no crossover | deck floors its held CMC level at 0.2 V, 69.8 deg |
 | chain | slow, cold, high supply | b = 0.571 | 0.576 after the well change, open, row lead_zero_slow_high |
-| chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | fold nodes raised and CMFB sinks shrunk, 0.548 / 0.657, slow and hot open as row cds_gain_slow_hot |
-| chain | slow transistors, fast passives | reset to first sample 4.38 tau | 4.35 tau, open, listed |
+| chain | slow, hot / fast, hot, low supply | CDS gain 0.437 / 0.408 | fold nodes raised and CMFB sinks shrunk, 0.569 / 0.683, slow and hot open as row cds_gain_slow_hot |
+| chain | slow transistors, fast passives | reset to first sample 4.38 tau | 4.27 tau, open, listed; 4.60 tau at 85 C |
 | chain | slow NMOS, fast PMOS | no operating point | deck starts from unpowered supplies |
 | residue | slow, hot / fast, cold | no operating point | deck starts from unpowered supplies |
-| residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | 0.63 / 0.87 % with the same change, rows reset_residue_slow_hot and reset_residue_fast_low |
-| residue | slow transistors, fast passives | 1.44 % after the deck fix | 0.89 % with the same change |
-| residue | typical, 1.08 V, 27 C | 1.04 % | 0.74 % with the same change |
-| noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0471 / 0.0384 aF/rtHz |
+| residue | slow, hot / fast, hot, low supply | 1.08 / 2.17 % after the deck fix | 0.59 / 0.91 % with the same change, rows reset_residue_slow_hot and reset_residue_fast_low |
+| residue | slow transistors, fast passives | 1.44 % after the deck fix | deck stops with 'Timestep too small' at 0.2 us; 0.97 % at 85 C |
+| residue | typical, 1.08 V, 27 C | 1.04 % | 0.78 % with the same change |
+| noise | slow, hot / fast, cold | stopped in the residue deck | runs, 0.0468 / 0.0392 aF/rtHz |
+| noise | typical, slow and fast at 1.08 V and 85 C | 0.0491 / 0.0478 / 0.0501 at the running common mode | fold nodes raised, 0.0479 / 0.0468 / 0.0489, row noise_low_hot; 0.0491 with slow transistors and fast passives |
 | phases | slow, hot | stopped at 8.86 us | deck sets chgtol 1e-15 C |
 | wake | slow, hot | stopped at 2.25 us | 6.25 us on the present netlists, row wake_time_slow_hot |
 | drivers | slow, hot | electrode settling 11.8 ns | mended, 9.51 ns, rows electrode_settle_*_hot |
