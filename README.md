@@ -34,7 +34,7 @@ named. Rows that are not met or not measured stand in `signoff/pending` with the
 | Density shift under supply ripple | at most 0.02 | fails at tt: the +1 g density falls by more than 0.02 however the record is read, and YP - YN before the strobe swings about ten times wider than without the ripple. No figure yet from a run of this project | channel |
 | Active power | at most 280 uW | 183.9 uW at tt outside sign-off, as above | channel |
 | Quantizer overdrive | at most 1 mV | 0.026 mV (the search step) | quantizer, tt |
-| Quantizer overdrive with mismatch | at most 1 mV | 0.050 mV in 4 of 8 samples; the search does not start in the other 4 | quantizer, tt mismatch |
+| Quantizer overdrive with mismatch | at most 1 mV | 0.041 mV in 3 of 8 samples; the search does not start in 4 others, and 1 stops in the simulator | quantizer, tt mismatch |
 | Electronic noise, 10 Hz to 1 kHz | at most 0.05 aF/rtHz | 0.0489 aF/rtHz at fast process, 1.08 V and 85 C, and 0.0477 at ff_hot, with the charge amplifier at the running channel's output common mode, the lead's own noise and the mass pin loaded as in the channel | noise, ff at 1.08 V and 85 C |
 | Enable to ready | at most 10 us | 6.25 us | wake, ss_cold |
 | Bias error at ready | at most 2 % | 0.0002 % | wake, ss_cold |

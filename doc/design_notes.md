@@ -432,3 +432,12 @@ simulator stops. The quantizer bench's mismatch sample 6, one of the samples who
 stopped with 'Timestep too small' at EN at 2.53 us. The channel bench's ripple case at ss_cold stopped at VCM at
 37.1 us, after period 20, and the bench reran it at a 1 ns largest step with chgtol 1e-16 C and trtol 2. The
 rerun reported no period before the bench's 30-minute bound cut it.
+
+The CI of commit c8b8370, run the same way with the machine otherwise idle, took 3893 s and ended SIGNOFF OPEN
+with every open row in `signoff/pending`. The noise bench's six runs, each with its 22 us channel run, took 43
+run-minutes (the longest 12); the other long benches took about what they took in the CI of commit be54eb5
+(wake 97, channel 87, mismatch 85, quantizer 63, chain 54 run-minutes). The noise bench's channel run at
+ss_cold stopped with 'Timestep too small' at 8.1 us, and its rerun finished. The channel bench's plus and
+ripple cases at ss_cold stopped at 5.1 us, mismatch sample 2's -1 g case at 6.6 us and sample 3's +1 g case at
+3.6 us; each was rerun at a 1 ns largest step and was still running at the bound. In the quantizer bench,
+samples 2, 4, 5 and 7 did not start their search, and sample 6 stopped at EN at 2.53 us.
